@@ -1,0 +1,113 @@
+* GUSTIQ tx bench: single-sideband transmission at full scale
+* ------------------------------------------------------------------------
+* tx.sp   full-scale SSB tone into the coil and 100 ohm
+* ------------------------------------------------------------------------
+
+.include ip/mixcore.spice
+.include ip/gustiq.spice
+
+.param fbb  = 10e6
+.param amp  = 0.2
+.param vcm  = 1.15
+
+* ------------------------------------------------------------------------
+* Modulator, coil and next stage
+* ------------------------------------------------------------------------
+Xdut   vdd 0 bbip bbin bbqp bbqn loip loin loqp loqn rfp rfn iref
++ ci0 ci1 ci2 ci3 ci4 ci5 cq0 cq1 cq2 cq3 cq4 cq5
++ det_en samp_a samp_b az latch cmp gustiq
+Xcoil  rfp rfn vdd coil
+Rload  rfp rfn 100
+Ccmp   cmp 0 5f
+
+Vdd    vdd 0 {vdd}
+Iref   iref 0 20u
+Rref   iref 0 10Meg
+
+* ------------------------------------------------------------------------
+* Baseband, 100 ohm a pin
+* ------------------------------------------------------------------------
+* I is a cosine and Q a negative sine, so the wanted sideband is LO + fbb
+Vbip   sip 0 sin({vcm} {amp}  {fbb} 0 0 90)
+Vbin   sin 0 sin({vcm} {-amp} {fbb} 0 0 90)
+Vbqp   sqp 0 sin({vcm} {-amp} {fbb} 0 0 0)
+Vbqn   sqn 0 sin({vcm} {amp}  {fbb} 0 0 0)
+Rbip   sip bbip 100
+Rbin   sin bbin 100
+Rbqp   sqp bbqp 100
+Rbqn   sqn bbqn 100
+
+* ------------------------------------------------------------------------
+* LO, 2 GHz square, 50 ohm, 40 ps 10-90 %
+* ------------------------------------------------------------------------
+Vlip   xlip 0 pulse(0 {vdd} 0    50p 50p 200p 500p)
+Vlin   xlin 0 pulse(0 {vdd} 250p 50p 50p 200p 500p)
+Vlqp   xlqp 0 pulse(0 {vdd} 125p 50p 50p 200p 500p)
+Vlqn   xlqn 0 pulse(0 {vdd} 375p 50p 50p 200p 500p)
+Rlip   xlip loip 50
+Rlin   xlin loin 50
+Rlqp   xlqp loqp 50
+Rlqn   xlqn loqn 50
+
+* ------------------------------------------------------------------------
+* Logic inputs, codes zero and detector path off
+* ------------------------------------------------------------------------
+Vlow   low 0 0
+Rci0   ci0 low 1k
+Rci1   ci1 low 1k
+Rci2   ci2 low 1k
+Rci3   ci3 low 1k
+Rci4   ci4 low 1k
+Rci5   ci5 low 1k
+Rcq0   cq0 low 1k
+Rcq1   cq1 low 1k
+Rcq2   cq2 low 1k
+Rcq3   cq3 low 1k
+Rcq4   cq4 low 1k
+Rcq5   cq5 low 1k
+Rden   det_en low 1k
+Rsa    samp_a low 1k
+Rsb    samp_b low 1k
+Raz    az low 1k
+Rlat   latch low 1k
+
+.control
+save v(rfp) v(rfn) i(vdd)
++ v(xdut.xcore.xgmi.srcp) v(xdut.xcore.xgmi.srcn)
++ @m.xdut.xcore.xgmi.xmtp1.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xdut.xcore.xgmi.xmtn1.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xdut.xcore.xgmi.xmip1.msky130_fd_pr__nfet_01v8_lvt[vds]
++ @m.xdut.xcore.xgmi.xmip1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
++ @m.xdut.xcore.xgmi.xmin1.msky130_fd_pr__nfet_01v8_lvt[vds]
++ @m.xdut.xcore.xgmi.xmin1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+
+* 100 ns to settle, then two baseband periods
+tran 5p 300n 100n 5p
+
+* headroom over the full-scale cycle
+let tail_p  = v(xdut.xcore.xgmi.srcp) - @m.xdut.xcore.xgmi.xmtp1.msky130_fd_pr__nfet_01v8[vdsat]
+let tail_n  = v(xdut.xcore.xgmi.srcn) - @m.xdut.xcore.xgmi.xmtn1.msky130_fd_pr__nfet_01v8[vdsat]
+let input_p = @m.xdut.xcore.xgmi.xmip1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xcore.xgmi.xmip1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let input_n = @m.xdut.xcore.xgmi.xmin1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xcore.xgmi.xmin1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let tail_margin  = 1000 * minimum(tail_p)
+let other        = 1000 * minimum(tail_n)
+if other < tail_margin
+  let tail_margin = other
+end
+let input_margin = 1000 * minimum(input_p)
+let other        = 1000 * minimum(input_n)
+if other < input_margin
+  let input_margin = other
+end
+let supply = -1000 * mean(i(vdd))
+echo "tail_margin_mv = $&tail_margin"
+echo "input_margin_mv = $&input_margin"
+echo "tx_supply_ma = $&supply"
+
+* output for the spectrum
+linearize v(rfp) v(rfn)
+let vout = v(rfp) - v(rfn)
+wrdata tx_out.txt vout
+.endc
+
+.end

@@ -1,0 +1,136 @@
+.. ------------------------------------------------------------------------
+.. design_review.rst   design review findings and where they stand
+.. ------------------------------------------------------------------------
+
+=============================
+GUSTIQ design review findings
+=============================
+
+1 Findings
+==========
+
+The architecture plan was reviewed before any circuit was designed. The
+first table holds every finding of that review, with the failing case, its
+severity, the fix or the reason for none, the test or run that covers it,
+and where that figure stands now. A second review of the plan followed, and
+its cases that held are in the second table. Figures name the run that made
+them and come from the schematic unless marked otherwise.
+
+.. list-table:: Findings of the review of the architecture plan
+   :header-rows: 1
+   :widths: 5 28 8 25 17 17
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+     - status
+   * - R1
+     - At ss_cold with full-scale peaks the transconductor tail leaves
+       saturation, so the gain for a DC offset rises with signal and an offset
+       trimmed at idle leaves about 5 LSB (-35 dBc) in transmission.
+     - major
+     - Baseband common mode 1.15 V, lvt quad switches, tail and input
+       headroom set at the full-scale extremes at ss_cold.
+     - ``tx`` prints ``tail_margin_mv`` and ``input_margin_mv`` over a
+       full-scale cycle; the offset study prints the change of the
+       offset's carrier from idle to full scale.
+     - STATUS_R1
+   * - R2
+     - Leakage beyond the clamp, a comparator offset or a stuck ``cmp`` leave
+       the search at the clamp with no reversal, so ``cal_done`` never rises.
+     - major
+     - A move that the clamp blocks counts as a reversal, a cap of 60
+       decisions raises ``cal_done``, and ``cal_fail`` flags a code at the
+       clamp or a run at the cap.
+     - Icarus search cases (``make test-logic``), each ending within 512
+       clocks with the expected ``cal_fail``, under a time-out of 1024
+       clocks.
+     - STATUS_R2
+   * - R3
+     - The transistor run of the whole circuit needs 20 to 85 CPU-minutes a
+       corner, past the default run limit.
+     - blocker
+     - Decisions pipelined at 3 clocks, an 8-clock wait, its own
+       ``minutes``, reltol 1e-4, the rate measured on a short slice first.
+     - ``top`` at tt and ss_hot, with the run times recorded.
+     - STATUS_R3
+   * - R4
+     - The CI budget left out the fault phase and underpriced the model runs.
+     - blocker
+     - Model runs held to 20 s, faults aimed at the cheapest row, the budget
+       counts faults and the analog configuration.
+     - A timed whole CI run with per-bench times, in the README.
+     - STATUS_R4
+   * - R5
+     - A detector path that only just resolves 2 dB at -50 dBm lets the
+       residual reach -40.0 dBc at tt and -38.9 dBc at ss_hot.
+     - major
+     - Signal current 1.2 mA, LSB 3.6 uA, probe step 7 LSB, and a detector
+       path designed to resolve 0.6 dB at -50 dBm.
+     - ``detector`` prints ``margin_mv`` for every sample; a recorded run
+       at tt gives the held difference for -50.0 against -50.6 dBm.
+     - STATUS_R5
+   * - R6
+     - With a fixed bias and DC-coupled stages the rfamp loses its gain at
+       ss_hot and stage 1's offset compresses stage 3, so the held difference
+       falls under the comparator's resolution.
+     - major
+     - Every rfamp stage ac-coupled, 26 dB or more at 2 GHz at ss_hot, the
+       detector target set at ss_hot with mismatch.
+     - ``detector`` at ss_hot with 16 samples.
+     - STATUS_R6
+   * - R7
+     - The review took the sideband as 4/pi of the signal current times the
+       load, 6 dB above the plan.
+     - none
+     - Not a fault. A centre-tapped load of differential resistance R gives
+       R/2 per unit of differential current, so 2/pi of the current times R
+       is right.
+     - ``tx`` sideband at tt against the plan's -16.7 dBm.
+     - STATUS_R7
+
+.. list-table:: Cases of the second review of the plan
+   :header-rows: 1
+   :widths: 5 28 8 25 17 17
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+     - status
+   * - S1
+     - If ``az`` falls and ``latch`` rises on the same edge, the StrongARM
+       decides on an undeveloped pre-amplifier output and its own offset
+       sets the decision. No row combined the real timing with mismatch.
+     - major
+     - ``latch`` rises on the falling clock edge half a clock after ``az``
+       falls, and ``cmp`` is read at the next rising edge, held by the SR
+       latch. The detector bench drives the comparator with the same
+       timing, with 16 samples at every corner.
+     - ``detector`` at every corner; the Icarus test checks the latch
+       timing.
+     - STATUS_S1
+   * - S2
+     - The transconductor's gain for an offset may change by 1 LSB between
+       idle and full scale. With offsets near 24 LSB on both axes that is
+       -39.7 dBc at tt, and a model holding only the idle leakage vector
+       cannot see it.
+     - major
+     - The model is to take leakage vectors at idle and with the full-scale
+       tone for each sample, search with the first and judge the residual
+       with the second. The change is to be limited to 0.5 LSB in the level
+       budget.
+     - The offset study (idle against full scale); the model bench when
+       it is built.
+     - STATUS_S2
+   * - S3
+     - With ``code_q[4]`` tied low in the top level every row still passed,
+       because the whole-circuit offset needed under 16 LSB on each axis.
+     - major
+     - The ``top`` bench applies offsets of opposite sign, about +6 LSB on
+       I and -18 LSB on Q, so the Q search must use bit 4.
+     - ``top`` at every corner.
+     - STATUS_S3

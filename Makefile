@@ -7,7 +7,7 @@ CORNER  ?= tt
 BENCH   ?= tx
 PYTHON  ?= python3
 
-.PHONY: all main test test-python bench signoff ci plots
+.PHONY: all setup main test test-python bench signoff ci study-offset
 
 all: rtl
 
@@ -16,7 +16,10 @@ include rtl/rtl.mk
 # ------------------------------------------------------------------------
 # Main job: power-up calibration and transmission at tt
 # ------------------------------------------------------------------------
-main: rtl
+setup:
+	bash .ci/setup
+
+main: setup rtl
 	signoff sim $(CONFIG) top --corner tt
 
 # ------------------------------------------------------------------------
@@ -39,3 +42,16 @@ signoff: rtl
 
 ci:
 	bash .ci/run
+
+# ------------------------------------------------------------------------
+# Studies, recorded in doc/ and not part of sign-off
+# ------------------------------------------------------------------------
+# idle to full-scale change of a 26 mV offset's carrier: make study-offset CORNER=ss_cold
+STUDY := build/study/offset_$(CORNER)
+study-offset:
+	mkdir -p $(STUDY)
+	benches/study_header.sh $(CORNER) > $(STUDY)/header.spice
+	echo "set num_threads=1" > $(STUDY)/.spiceinit
+	cp benches/offset_gain.sp $(STUDY)/
+	cd $(STUDY) && ngspice -b offset_gain.sp > ngspice.log 2>&1
+	$(PYTHON) benches/offset_gain.py $(STUDY) | tee $(STUDY)/figures.txt

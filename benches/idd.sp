@@ -17,7 +17,11 @@ Xdut   vdd 0 bbip bbin bbqp bbqn loip loin loqp loqn rfp rfn iref
 + ci0 ci1 ci2 ci3 ci4 ci5 cq0 cq1 cq2 cq3 cq4 cq5
 + det_en samp_a samp_b az latch cmp gustiq
 Xcoil  rfp rfn vdd coil
-Rload  rfp rfn 100
+* next stage, 50 ohm a side to a decoupled centre, so that it loads the
+* common mode as a terminated input does
+Rloadp rfp tc 50
+Rloadn rfn tc 50
+Ctc    tc 0 10p
 Ccmp   cmp 0 5f
 
 Vdd    vdd 0 {vdd}
@@ -84,7 +88,8 @@ save i(vdd)
 
 * start-up, then two whole decision cycles of 150 ns
 tran 10p 500n 200n 10p
-let supply = -1000 * mean(i(vdd))
+meas tran supply_a avg i(vdd)
+let supply = -1000 * supply_a
 echo "supply_ma = $&supply"
 .endc
 

@@ -66,10 +66,15 @@ def last_window(times, values, span):
     return times[-count:], values[-count:]
 
 
-def tone_amplitude(times, values, frequency):
-    """Peak amplitude of one tone over a window of whole periods."""
+def tone_phasor(times, values, frequency):
+    """Complex peak amplitude of one tone over a window of whole periods,
+    as a cosine phasor (a cos(wt + p) gives a exp(jp))."""
     phase = np.exp(-2j * math.pi * frequency * times)
-    return 2.0 * abs(np.sum(values * phase)) / len(values)
+    return 2.0 * np.sum(values * phase) / len(values)
+
+
+def tone_amplitude(times, values, frequency):
+    return abs(tone_phasor(times, values, frequency))
 
 
 def dbm(amplitude):

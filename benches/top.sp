@@ -6,9 +6,8 @@
 .include ip/mixcore.spice
 .include ip/gustiq.spice
 
-* The residual carrier near -60 dBm is under a millivolt on nodes near
-* vdd, so the relative tolerance is tightened.
-.options reltol=1e-4
+* The default reltol of 1e-3 is kept. The tx bench at tt gave the same
+* carrier within 0.01 dB at 1e-4, which runs twice as long.
 
 .param fbb   = 10e6
 .param amp   = 0.2
@@ -27,7 +26,11 @@ Xdut   vdd 0 bbip bbin bbqp bbqn loip loin loqp loqn rfp rfn iref
 + ci0 ci1 ci2 ci3 ci4 ci5 cq0 cq1 cq2 cq3 cq4 cq5
 + det_en samp_a samp_b az latch cmp gustiq
 Xcoil  rfp rfn vdd coil
-Rload  rfp rfn 100
+* next stage, 50 ohm a side to a decoupled centre, so that it loads the
+* common mode as a terminated input does
+Rloadp rfp tc 50
+Rloadn rfn tc 50
+Ctc    tc 0 10p
 
 Vdd    vdd 0 {vdd}
 Iref   iref 0 20u
@@ -111,7 +114,7 @@ stop when v(done_o) > 0.9
 tran 5p 12u 0 5p
 let tdone = time[length(time) - 1]
 let last  = length(time) - 1
-if v(done_o)[last] < 0.9
+if v(done_o)[last] lt 0.9
   echo "top: cal_done never rose"
   quit 1
 end
@@ -120,14 +123,14 @@ end
 * that raised cal_done
 let settle = floor((tdone - 150n) / 50n + 0.5)
 echo "settle_clocks = $&settle"
-let fail = v(fail_o)[last] > 0.9
+let fail = v(fail_o)[last] gt 0.9
 echo "cal_fail = $&fail"
 
 * returned codes, sign and magnitude
-let mag_i  = (v(ci0_o)[last] > 0.9) + 2 * (v(ci1_o)[last] > 0.9) + 4 * (v(ci2_o)[last] > 0.9) + 8 * (v(ci3_o)[last] > 0.9) + 16 * (v(ci4_o)[last] > 0.9)
-let mag_q  = (v(cq0_o)[last] > 0.9) + 2 * (v(cq1_o)[last] > 0.9) + 4 * (v(cq2_o)[last] > 0.9) + 8 * (v(cq3_o)[last] > 0.9) + 16 * (v(cq4_o)[last] > 0.9)
-let code_i = mag_i * (1 - 2 * (v(ci5_o)[last] > 0.9))
-let code_q = mag_q * (1 - 2 * (v(cq5_o)[last] > 0.9))
+let mag_i  = (v(ci0_o)[last] gt 0.9) + 2 * (v(ci1_o)[last] gt 0.9) + 4 * (v(ci2_o)[last] gt 0.9) + 8 * (v(ci3_o)[last] gt 0.9) + 16 * (v(ci4_o)[last] gt 0.9)
+let mag_q  = (v(cq0_o)[last] gt 0.9) + 2 * (v(cq1_o)[last] gt 0.9) + 4 * (v(cq2_o)[last] gt 0.9) + 8 * (v(cq3_o)[last] gt 0.9) + 16 * (v(cq4_o)[last] gt 0.9)
+let code_i = mag_i * (1 - 2 * (v(ci5_o)[last] gt 0.9))
+let code_q = mag_q * (1 - 2 * (v(cq5_o)[last] gt 0.9))
 echo "code_i = $&code_i"
 echo "code_q = $&code_q"
 

@@ -17,7 +17,11 @@ Xdut   vdd 0 bbip bbin bbqp bbqn loip loin loqp loqn rfp rfn iref
 + ci0 ci1 ci2 ci3 ci4 ci5 cq0 cq1 cq2 cq3 cq4 cq5
 + det_en samp_a samp_b az latch cmp gustiq
 Xcoil  rfp rfn vdd coil
-Rload  rfp rfn 100
+* next stage, 50 ohm a side to a decoupled centre, so that it loads the
+* common mode as a terminated input does
+Rloadp rfp tc 50
+Rloadn rfn tc 50
+Ctc    tc 0 10p
 Ccmp   cmp 0 5f
 
 Vdd    vdd 0 {vdd}
@@ -74,21 +78,21 @@ Rlat   latch low 1k
 .control
 save v(rfp) v(rfn) i(vdd)
 + v(xdut.xcore.xgmi.srcp) v(xdut.xcore.xgmi.srcn)
-+ @m.xdut.xcore.xgmi.xmtp1.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xdut.xcore.xgmi.xmtn1.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xdut.xcore.xgmi.xmip1.msky130_fd_pr__nfet_01v8_lvt[vds]
-+ @m.xdut.xcore.xgmi.xmip1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-+ @m.xdut.xcore.xgmi.xmin1.msky130_fd_pr__nfet_01v8_lvt[vds]
-+ @m.xdut.xcore.xgmi.xmin1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
++ @m.xdut.xcore.xgmi.xmtp.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xdut.xcore.xgmi.xmtn.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xdut.xcore.xgmi.xmip.msky130_fd_pr__nfet_01v8_lvt[vds]
++ @m.xdut.xcore.xgmi.xmip.msky130_fd_pr__nfet_01v8_lvt[vdsat]
++ @m.xdut.xcore.xgmi.xmin.msky130_fd_pr__nfet_01v8_lvt[vds]
++ @m.xdut.xcore.xgmi.xmin.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 
 * 100 ns to settle, then two baseband periods
 tran 5p 300n 100n 5p
 
 * headroom over the full-scale cycle
-let tail_p  = v(xdut.xcore.xgmi.srcp) - @m.xdut.xcore.xgmi.xmtp1.msky130_fd_pr__nfet_01v8[vdsat]
-let tail_n  = v(xdut.xcore.xgmi.srcn) - @m.xdut.xcore.xgmi.xmtn1.msky130_fd_pr__nfet_01v8[vdsat]
-let input_p = @m.xdut.xcore.xgmi.xmip1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xcore.xgmi.xmip1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let input_n = @m.xdut.xcore.xgmi.xmin1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xcore.xgmi.xmin1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let tail_p  = v(xdut.xcore.xgmi.srcp) - @m.xdut.xcore.xgmi.xmtp.msky130_fd_pr__nfet_01v8[vdsat]
+let tail_n  = v(xdut.xcore.xgmi.srcn) - @m.xdut.xcore.xgmi.xmtn.msky130_fd_pr__nfet_01v8[vdsat]
+let input_p = @m.xdut.xcore.xgmi.xmip.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xcore.xgmi.xmip.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let input_n = @m.xdut.xcore.xgmi.xmin.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xcore.xgmi.xmin.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let tail_margin  = 1000 * minimum(tail_p)
 let other        = 1000 * minimum(tail_n)
 if other < tail_margin
@@ -99,7 +103,8 @@ let other        = 1000 * minimum(input_n)
 if other < input_margin
   let input_margin = other
 end
-let supply = -1000 * mean(i(vdd))
+meas tran supply_a avg i(vdd)
+let supply = -1000 * supply_a
 echo "tail_margin_mv = $&tail_margin"
 echo "input_margin_mv = $&input_margin"
 echo "tx_supply_ma = $&supply"

@@ -8,18 +8,10 @@
 * Bias
 * ------------------------------------------------------------------------
 
-* reference diode, five devices in the unit's length and width bin
-* w=4.63 gives a 3.6 uA unit at tt from the 21.3 uA that ib delivers
-XMr1    xr    ib    vss   vss  sky130_fd_pr__nfet_01v8 w=4.63 l=4.5 nf=1
-+ ad=1.3427 as=1.3427 pd=9.84 ps=9.84
-XMr2    xr    ib    vss   vss  sky130_fd_pr__nfet_01v8 w=4.63 l=4.5 nf=1
-+ ad=1.3427 as=1.3427 pd=9.84 ps=9.84
-XMr3    xr    ib    vss   vss  sky130_fd_pr__nfet_01v8 w=4.63 l=4.5 nf=1
-+ ad=1.3427 as=1.3427 pd=9.84 ps=9.84
-XMr4    xr    ib    vss   vss  sky130_fd_pr__nfet_01v8 w=4.63 l=4.5 nf=1
-+ ad=1.3427 as=1.3427 pd=9.84 ps=9.84
-XMr5    xr    ib    vss   vss  sky130_fd_pr__nfet_01v8 w=4.63 l=4.5 nf=1
-+ ad=1.3427 as=1.3427 pd=9.84 ps=9.84
+* reference diode, five fingers in the unit's length and width bin
+* w=4.63 a finger gives a 3.6 uA unit at tt from the 21.3 uA that ib delivers
+XMr     xr    ib    vss   vss  sky130_fd_pr__nfet_01v8 w=23.15 l=4.5 nf=5
++ ad=4.03 as=5.37 pd=26.8 ps=35.7
 
 * reference cascode holds xr at the units' drain voltage, 5.56 unit cascodes
 XMrc    ib    ibc   xr    vss  sky130_fd_pr__nfet_01v8 w=2.78 l=0.25 nf=1
@@ -34,73 +26,19 @@ XMcb    ibc   ibc   vss   vss  sky130_fd_pr__nfet_01v8 w=1.2 l=2 nf=1
 * ------------------------------------------------------------------------
 
 * 18 um2 unit for a sigma under 1 % at gm/Id up to 12 (ss_cold)
-* bit 0
-XU0_1   s0    ib    vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=4.5 nf=1
+* Each bit is one device of 2^n unit fingers. Its mismatch scales with its
+* whole area, as the sum of separate units would, at a fifth of the cost
+* in simulation.
+XU0     s0    ib    vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=4.5 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
-* bit 1
-XU1_1   s1    ib    vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=4.5 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU1_2   s1    ib    vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=4.5 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-* bit 2
-XU2_1   s2    ib    vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=4.5 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU2_2   s2    ib    vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=4.5 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU2_3   s2    ib    vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=4.5 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU2_4   s2    ib    vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=4.5 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-* bit 3
-XU3_1   s3    ib    vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=4.5 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU3_2   s3    ib    vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=4.5 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU3_3   s3    ib    vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=4.5 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU3_4   s3    ib    vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=4.5 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU3_5   s3    ib    vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=4.5 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU3_6   s3    ib    vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=4.5 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU3_7   s3    ib    vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=4.5 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU3_8   s3    ib    vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=4.5 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-* bit 4
-XU4_1   s4    ib    vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=4.5 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU4_2   s4    ib    vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=4.5 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU4_3   s4    ib    vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=4.5 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU4_4   s4    ib    vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=4.5 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU4_5   s4    ib    vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=4.5 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU4_6   s4    ib    vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=4.5 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU4_7   s4    ib    vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=4.5 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU4_8   s4    ib    vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=4.5 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU4_9   s4    ib    vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=4.5 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU4_10  s4    ib    vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=4.5 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU4_11  s4    ib    vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=4.5 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU4_12  s4    ib    vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=4.5 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU4_13  s4    ib    vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=4.5 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU4_14  s4    ib    vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=4.5 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU4_15  s4    ib    vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=4.5 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU4_16  s4    ib    vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=4.5 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
+XU1     s1    ib    vss   vss  sky130_fd_pr__nfet_01v8 w=8 l=4.5 nf=2
++ ad=1.16 as=2.32 pd=8.58 ps=17.16
+XU2     s2    ib    vss   vss  sky130_fd_pr__nfet_01v8 w=16 l=4.5 nf=4
++ ad=2.32 as=3.48 pd=17.16 ps=25.74
+XU3     s3    ib    vss   vss  sky130_fd_pr__nfet_01v8 w=32 l=4.5 nf=8
++ ad=4.64 as=5.80 pd=34.32 ps=42.90
+XU4     s4    ib    vss   vss  sky130_fd_pr__nfet_01v8 w=64 l=4.5 nf=16
++ ad=9.28 as=10.44 pd=68.64 ps=77.22
 
 * one cascode a bit, w=0.5 a unit at short L for a small drain
 XC0     d0    ibc   s0    vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 nf=1

@@ -14,64 +14,20 @@
 XMd    ib    ib  vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 nf=1
 + ad=0.725 as=0.725 pd=5.58 ps=5.58
 
-* left tail, 8 fingers of 18.75 um, Vdsat near 0.18 V for headroom
-XMtp1  srcp  ib  vss vss sky130_fd_pr__nfet_01v8 w=18.75 l=0.5 nf=1
-+ ad=5.44 as=5.44 pd=38.08 ps=38.08
-XMtp2  srcp  ib  vss vss sky130_fd_pr__nfet_01v8 w=18.75 l=0.5 nf=1
-+ ad=5.44 as=5.44 pd=38.08 ps=38.08
-XMtp3  srcp  ib  vss vss sky130_fd_pr__nfet_01v8 w=18.75 l=0.5 nf=1
-+ ad=5.44 as=5.44 pd=38.08 ps=38.08
-XMtp4  srcp  ib  vss vss sky130_fd_pr__nfet_01v8 w=18.75 l=0.5 nf=1
-+ ad=5.44 as=5.44 pd=38.08 ps=38.08
-XMtp5  srcp  ib  vss vss sky130_fd_pr__nfet_01v8 w=18.75 l=0.5 nf=1
-+ ad=5.44 as=5.44 pd=38.08 ps=38.08
-XMtp6  srcp  ib  vss vss sky130_fd_pr__nfet_01v8 w=18.75 l=0.5 nf=1
-+ ad=5.44 as=5.44 pd=38.08 ps=38.08
-XMtp7  srcp  ib  vss vss sky130_fd_pr__nfet_01v8 w=18.75 l=0.5 nf=1
-+ ad=5.44 as=5.44 pd=38.08 ps=38.08
-XMtp8  srcp  ib  vss vss sky130_fd_pr__nfet_01v8 w=18.75 l=0.5 nf=1
-+ ad=5.44 as=5.44 pd=38.08 ps=38.08
-
-* right tail, same
-XMtn1  srcn  ib  vss vss sky130_fd_pr__nfet_01v8 w=18.75 l=0.5 nf=1
-+ ad=5.44 as=5.44 pd=38.08 ps=38.08
-XMtn2  srcn  ib  vss vss sky130_fd_pr__nfet_01v8 w=18.75 l=0.5 nf=1
-+ ad=5.44 as=5.44 pd=38.08 ps=38.08
-XMtn3  srcn  ib  vss vss sky130_fd_pr__nfet_01v8 w=18.75 l=0.5 nf=1
-+ ad=5.44 as=5.44 pd=38.08 ps=38.08
-XMtn4  srcn  ib  vss vss sky130_fd_pr__nfet_01v8 w=18.75 l=0.5 nf=1
-+ ad=5.44 as=5.44 pd=38.08 ps=38.08
-XMtn5  srcn  ib  vss vss sky130_fd_pr__nfet_01v8 w=18.75 l=0.5 nf=1
-+ ad=5.44 as=5.44 pd=38.08 ps=38.08
-XMtn6  srcn  ib  vss vss sky130_fd_pr__nfet_01v8 w=18.75 l=0.5 nf=1
-+ ad=5.44 as=5.44 pd=38.08 ps=38.08
-XMtn7  srcn  ib  vss vss sky130_fd_pr__nfet_01v8 w=18.75 l=0.5 nf=1
-+ ad=5.44 as=5.44 pd=38.08 ps=38.08
-XMtn8  srcn  ib  vss vss sky130_fd_pr__nfet_01v8 w=18.75 l=0.5 nf=1
-+ ad=5.44 as=5.44 pd=38.08 ps=38.08
+* tails, 8 fingers of 18.75 um, Vdsat near 0.18 V for headroom
+XMtp   srcp  ib  vss vss sky130_fd_pr__nfet_01v8 w=150 l=0.5 nf=8
++ ad=21.75 as=27.19 pd=152.3 ps=190.4
+XMtn   srcn  ib  vss vss sky130_fd_pr__nfet_01v8 w=150 l=0.5 nf=8
++ ad=21.75 as=27.19 pd=152.3 ps=190.4
 
 * ------------------------------------------------------------------------
 * Input pair
 * ------------------------------------------------------------------------
 * lvt, 60 um a side in 4 fingers: low Vgs lifts the sources off the tails
-
-XMip1  outp  inp srcp vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.15 nf=1
-+ ad=4.35 as=4.35 pd=30.58 ps=30.58
-XMip2  outp  inp srcp vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.15 nf=1
-+ ad=4.35 as=4.35 pd=30.58 ps=30.58
-XMip3  outp  inp srcp vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.15 nf=1
-+ ad=4.35 as=4.35 pd=30.58 ps=30.58
-XMip4  outp  inp srcp vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.15 nf=1
-+ ad=4.35 as=4.35 pd=30.58 ps=30.58
-
-XMin1  outn  inn srcn vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.15 nf=1
-+ ad=4.35 as=4.35 pd=30.58 ps=30.58
-XMin2  outn  inn srcn vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.15 nf=1
-+ ad=4.35 as=4.35 pd=30.58 ps=30.58
-XMin3  outn  inn srcn vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.15 nf=1
-+ ad=4.35 as=4.35 pd=30.58 ps=30.58
-XMin4  outn  inn srcn vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.15 nf=1
-+ ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMip   outp  inp srcp vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=4
++ ad=8.70 as=13.05 pd=61.2 ps=91.7
+XMin   outn  inn srcn vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=4
++ ad=8.70 as=13.05 pd=61.2 ps=91.7
 
 * ------------------------------------------------------------------------
 * Degeneration

@@ -104,3 +104,12 @@ def test_uneven_step(tmp_path, capsys):
     write(tmp_path / "out.txt", times, values)
     status, out = run_main(tmp_path, "out.txt", capsys)
     assert status != 0 and out == ""
+
+
+def test_phasor_phase_and_sign():
+    times = np.arange(0, 200e-9, STEP)
+    plus = spectrum.tone_phasor(times, 0.01 * np.cos(2 * math.pi * LO * times + 0.5), LO)
+    minus = spectrum.tone_phasor(times, -0.01 * np.cos(2 * math.pi * LO * times + 0.5), LO)
+    assert abs(plus) == pytest.approx(0.01, rel=1e-6)
+    assert np.angle(plus) == pytest.approx(0.5, abs=1e-6)
+    assert minus == pytest.approx(-plus)

@@ -1,0 +1,159 @@
+* ------------------------------------------------------------------------
+* detector.spice   square-law power detector with two hold capacitors
+* ------------------------------------------------------------------------
+
+.subckt detector vdd vss ib inp inn samp_a samp_b hold_a hold_b
+
+* ------------------------------------------------------------------------
+* Bias
+* ------------------------------------------------------------------------
+
+* gate bias of both pairs, 20 uA; a pair device is 3.5 times as wide and
+* carries about 54 uA at its lower drain voltage
+XMb    gb   gb   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCb    gb   vss  sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+
+* cascode gate 0.3 V above the pair gates
+XRc    ib   gb   vss  sky130_fd_pr__res_high_po_1p41 l=63.87
+XCc    ib   vss  sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+
+* ------------------------------------------------------------------------
+* Gate bias refresh
+* ------------------------------------------------------------------------
+
+* The pair gates are tied to gb only while neither sample is taken, and
+* float from the start of sample A to the end of sample B. Their kT/C
+* noise and the switch charge are then the same in both samples, where a
+* bias resistor would add its noise to each sample separately.
+
+* refresh = nor(samp_a, samp_b); the long pull-up rejects a glitch where
+* samp_a falls as samp_b rises
+XFa    fr1  samp_a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+XFb    frn  samp_b fr1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+XFc    frn  samp_a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFd    frn  samp_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFe    frb  frn  vdd  vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFf    frb  frn  vss  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+XFg    fr   frb  vdd  vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFh    fr   frb  vss  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* minimum switches, for little charge on the gates
+XBp    gp   fr   gb   vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+XBn    gn   fr   gb   vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+XBdp   gdp  fr   gb   vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+XBdn   gdn  fr   gb   vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* ------------------------------------------------------------------------
+* Square-law pair
+* ------------------------------------------------------------------------
+
+* 300 fF, ten times the gate
+XCip   inp  gp   sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+XCin   inn  gn   sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+
+* 14/0.15 at about 54 uA, near weak inversion, where the rectified
+* current per volt squared is largest
+XMp    sd   gp   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 nf=1
++ ad=4.06 as=4.06 pd=28.58 ps=28.58
+XMn    sd   gn   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 nf=1
++ ad=4.06 as=4.06 pd=28.58 ps=28.58
+
+* Without the cascode the output conductance of the short pair, working
+* into the load, halves the detected change.
+XMc    det  ib   sd   vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=1
++ ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* 8 kohm, 0.85 V drop, which keeps det below the comparator's input
+* ceiling; with a hold capacitor switched on, det and dum settle together
+* with 8.8 ns
+XRd    vdd  det  vss  sky130_fd_pr__res_high_po_1p41 l=33.50
+XCd    det  vdd  sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+
+* ------------------------------------------------------------------------
+* Dummy pair
+* ------------------------------------------------------------------------
+
+* gate capacitors in place of the coupling capacitors
+XCdp   gdp  vss  sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+XCdn   gdn  vss  sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+
+XMdp   sdd  gdp  vss  vss  sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 nf=1
++ ad=4.06 as=4.06 pd=28.58 ps=28.58
+XMdn   sdd  gdn  vss  vss  sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 nf=1
++ ad=4.06 as=4.06 pd=28.58 ps=28.58
+XMdc   dum  ib   sdd  vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=1
++ ad=5.8 as=5.8 pd=40.58 ps=40.58
+XRdd   vdd  dum  vss  sky130_fd_pr__res_high_po_1p41 l=33.50
+XCdd   dum  vdd  sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+
+* ------------------------------------------------------------------------
+* Sample and hold
+* ------------------------------------------------------------------------
+
+XIap   sab  samp_a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIan   sab  samp_a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+XIap2  saa  sab  vdd  vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIan2  saa  sab  vss  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+XIbp   sbb  samp_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIbn   sbb  samp_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+XIbp2  sba  sbb  vdd  vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIbn2  sba  sbb  vss  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* transmission gates; the PMOS wells sit on det, so that no body effect
+* opens a gap between the two halves at 1.62 V and -30 C
+XSap   hold_a sab det  det  sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1
++ ad=0.435 as=0.435 pd=3.58 ps=3.58
+XSan   hold_a saa det  vss  sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1
++ ad=0.435 as=0.435 pd=3.58 ps=3.58
+XSbp   hold_b sbb det  det  sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1
++ ad=0.435 as=0.435 pd=3.58 ps=3.58
+XSbn   hold_b sba det  vss  sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1
++ ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* half-size shorted dummies take back the channel charge that each gate
+* leaves on its hold capacitor
+XDap   hold_a saa hold_a det sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 nf=1
++ ad=0.218 as=0.218 pd=2.08 ps=2.08
+XDan   hold_a sab hold_a vss sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 nf=1
++ ad=0.218 as=0.218 pd=2.08 ps=2.08
+XDbp   hold_b sba hold_b det sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 nf=1
++ ad=0.218 as=0.218 pd=2.08 ps=2.08
+XDbn   hold_b sbb hold_b vss sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 nf=1
++ ad=0.218 as=0.218 pd=2.08 ps=2.08
+
+* Both hold capacitors return to the dummy output, so that a supply or
+* temperature drift between the two samples is common to both.
+XCha   hold_a dum sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+XChb   hold_b dum sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+
+* ------------------------------------------------------------------------
+* Wire load estimates
+* ------------------------------------------------------------------------
+
+Cwgp   gp   vss  3f
+Cwgn   gn   vss  3f
+Cwdp   gdp  vss  3f
+Cwdn   gdn  vss  3f
+
+.ends detector

@@ -1,0 +1,29 @@
+# Whole-circuit run far past its time target
+
+The first `top` run at tt did not finish in 50 minutes and was stopped. Runs
+of 20 to 40 ns of the same deck, one thread each, gave the rates below.
+
+| netlist and options | CPU seconds a ns |
+|---|---|
+| mixcore and bias only, stand-ins for the other blocks, reltol 1e-4 | 0.27 |
+| every block on transistors, reltol 1e-4 | 2.1 |
+| every block on transistors, reltol 1e-3 | 1.0 |
+| matched fingers as one multi-finger device, reltol 1e-3 | 0.56 |
+
+## Cause
+
+The step is held near 2 ps by the truncation error at the 40 ps LO edges,
+so the cost is the number of device evaluations a step. The calibration
+DAC (31 unit instances each) and the transconductor's finger instances made
+up a third of the devices. A smooth LO with the same edges and a larger
+maximum step did not help, since the step is set by the error and not by
+the source's breakpoints.
+
+## Fix
+
+Every group of matched fingers that forms one device (a DAC bit, a tail, an
+input device, a switch) is one instance with nf fingers. Its mismatch scales
+with its whole area, as the sum of separate units would, and the dac bench
+still holds DNL within 0.19 LSB at ss_cold over 16 samples. The whole-circuit
+bench keeps the default reltol of 1e-3: the tx bench at tt gave the carrier
+within 0.01 dB and the sideband within 0.005 dB of a run at 1e-4.

@@ -36,7 +36,7 @@ them and come from the schematic unless marked otherwise.
      - ``tx`` prints ``tail_margin_mv`` and ``input_margin_mv`` over a
        full-scale cycle; the offset study prints the change of the
        offset's carrier from idle to full scale.
-     - STATUS_R1
+     - Open. CI run of this revision (schematic): tail margin 64 mV at tt, 18.6 mV at ss_cold and -0.9 mV at ss_hot; input margin -90 to -204 mV at every corner, because the input devices enter triode in the common-source dip at each LO crossing. The offset study (schematic, kit process corner with typical R and C) gives a 26 mV offset as 20.0 LSB at tt and 22.4 LSB at ss_cold, changing by 0.25 LSB and 0.11 LSB from idle to full scale.
    * - R2
      - Leakage beyond the clamp, a comparator offset or a stuck ``cmp`` leave
        the search at the clamp with no reversal, so ``cal_done`` never rises.
@@ -47,7 +47,7 @@ them and come from the schematic unless marked otherwise.
      - Icarus search cases (``make test-logic``), each ending within 512
        clocks with the expected ``cal_fail``, under a time-out of 1024
        clocks.
-     - STATUS_R2
+     - Met. The Icarus cases end within 68 clocks (interior) and 188 clocks (cap), each with the expected cal_fail, except two listed misses with a 1 LSB comparator offset, five times the budget's 0.2 LSB.
    * - R3
      - The transistor run of the whole circuit needs 20 to 85 CPU-minutes a
        corner, past the default run limit.
@@ -55,14 +55,14 @@ them and come from the schematic unless marked otherwise.
      - Decisions pipelined at 3 clocks, an 8-clock wait, its own
        ``minutes``, reltol 1e-4, the rate measured on a short slice first.
      - ``top`` at tt and ss_hot, with the run times recorded.
-     - STATUS_R3
+     - Open. A 0.5 us slice with stand-ins for the DAC and detector path took 137 s (reltol 1e-4). With every block on transistors the rate was 2.1 s a ns at reltol 1e-4, and 0.56 s a ns after matched fingers were merged into multi-finger devices at reltol 1e-3. The run times of ``top`` are in the README.
    * - R4
      - The CI budget left out the fault phase and underpriced the model runs.
      - blocker
      - Model runs held to 20 s, faults aimed at the cheapest row, the budget
        counts faults and the analog configuration.
      - A timed whole CI run with per-bench times, in the README.
-     - STATUS_R4
+     - Recorded. The per-bench CPU times and the wall time of the CI run are in the README. The faults and the analog configuration are not built yet.
    * - R5
      - A detector path that only just resolves 2 dB at -50 dBm lets the
        residual reach -40.0 dBc at tt and -38.9 dBc at ss_hot.
@@ -71,7 +71,7 @@ them and come from the schematic unless marked otherwise.
        path designed to resolve 0.6 dB at -50 dBm.
      - ``detector`` prints ``margin_mv`` for every sample; a recorded run
        at tt gives the held difference for -50.0 against -50.6 dBm.
-     - STATUS_R5
+     - Met on the schematic: correct = 2 in all 64 runs (4 corners, 16 samples); margin_mv from 2.6 mV (ff_hot) to 88 mV (ss_cold). The -50.0 against -50.6 dBm run is recorded in the README.
    * - R6
      - With a fixed bias and DC-coupled stages the rfamp loses its gain at
        ss_hot and stage 1's offset compresses stage 3, so the held difference
@@ -80,7 +80,7 @@ them and come from the schematic unless marked otherwise.
      - Every rfamp stage ac-coupled, 26 dB or more at 2 GHz at ss_hot, the
        detector target set at ss_hot with mismatch.
      - ``detector`` at ss_hot with 16 samples.
-     - STATUS_R6
+     - Met on the schematic at ss_hot: correct = 2 and margin_mv 12.6 to 25.5 mV over 16 samples, rfamp gain 32.5 to 34.8 dB at 2 GHz.
    * - R7
      - The review took the sideband as 4/pi of the signal current times the
        load, 6 dB above the plan.
@@ -89,7 +89,7 @@ them and come from the schematic unless marked otherwise.
        R/2 per unit of differential current, so 2/pi of the current times R
        is right.
      - ``tx`` sideband at tt against the plan's -16.7 dBm.
-     - STATUS_R7
+     - Confirmed: the tx sideband at tt is -16.57 dBm (schematic, CI run of this revision) against the plan's -16.7 dBm.
 
 .. list-table:: Cases of the second review of the plan
    :header-rows: 1
@@ -112,7 +112,7 @@ them and come from the schematic unless marked otherwise.
        timing, with 16 samples at every corner.
      - ``detector`` at every corner; the Icarus test checks the latch
        timing.
-     - STATUS_S1
+     - Fixed in the logic and the detector bench (which copies the logic's timing with PWL sources rather than running the logic). The model's threshold extraction is not built yet.
    * - S2
      - The transconductor's gain for an offset may change by 1 LSB between
        idle and full scale. With offsets near 24 LSB on both axes that is
@@ -125,7 +125,7 @@ them and come from the schematic unless marked otherwise.
        budget.
      - The offset study (idle against full scale); the model bench when
        it is built.
-     - STATUS_S2
+     - Measured, model not built yet. The offset study gives 0.25 LSB at tt and 0.11 LSB at ss_cold, under 0.5 LSB. The model's two leakage vectors stand in the pending list with the model.
    * - S3
      - With ``code_q[4]`` tied low in the top level every row still passed,
        because the whole-circuit offset needed under 16 LSB on each axis.
@@ -133,4 +133,4 @@ them and come from the schematic unless marked otherwise.
      - The ``top`` bench applies offsets of opposite sign, about +6 LSB on
        I and -18 LSB on Q, so the Q search must use bit 4.
      - ``top`` at every corner.
-     - STATUS_S3
+     - Fixed: ``top`` applies +7.3 mV on I and -22 mV on Q (about +6 and -18 LSB).

@@ -52,7 +52,7 @@ XDbn   inn  xa   inn  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1
 * ------------------------------------------------------------------------
 
 * Two PMOS stages, because the held levels lie between 0 and vdd - 0.7 V
-* and the first stage's outputs sit near 0.4 V. Both offsets are stored.
+* and the first stage's outputs sit near 0.5 V.
 
 * stage 1, 40 uA tail, 25 kohm loads; 8/0.35 keeps the load on the hold
 * capacitors small
@@ -65,11 +65,29 @@ XMt1   t1   pb   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 m=2 mult=2
 XR1a   p1a  vss  vss  sky130_fd_pr__res_high_po_0p69 l=51.96
 XR1i   p1i  vss  vss  sky130_fd_pr__res_high_po_0p69 l=51.96
 
+* Stage 2 sees stage 1 through 400 fF and has its inputs set to vr2
+* during auto-zero, so stage 1's offset is stored there and the latch
+* inputs carry only stage 2's. A large stored offset at the latch inputs
+* let the latch's kickback fall unequally on them, which left up to
+* 1.3 mV of offset at ff_hot.
+XCma   p1a  q2a  sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XCmi   p1i  q2i  sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XYa    q2a  az   vr2  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+XYi    q2i  az   vr2  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* vr2, the stage 1 output level: one 20 uA unit into 25 kohm
+XMr    vr2  pb   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRr    vr2  vss  vss  sky130_fd_pr__res_high_po_0p69 l=51.96
+XCr    vr2  vss  sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+
 * stage 2, 40 uA tail, 25 kohm loads; 24/0.35 for weak inversion, since
 * its gates load no hold capacitor
-XM2a   pa   p1a  t2   vdd  sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=1
+XM2a   pa   q2a  t2   vdd  sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=1
 + ad=6.96 as=6.96 pd=48.58 ps=48.58
-XM2i   pi   p1i  t2   vdd  sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=1
+XM2i   pi   q2i  t2   vdd  sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=1
 + ad=6.96 as=6.96 pd=48.58 ps=48.58
 XMt2   t2   pb   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 m=2 mult=2
 + ad=1.16 as=1.16 pd=8.58 ps=8.58

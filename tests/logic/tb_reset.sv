@@ -30,7 +30,7 @@ module tb_reset;
 
   // Icarus misreads $isunknown on a concatenation, so the outputs are
   // gathered in a vector first.
-  logic [17:0] outputs;
+  logic [18:0] outputs;
   assign outputs = {code_i, code_q, det_en, samp_a, samp_b, az, latch,
                     cal_done, cal_fail};
 
@@ -38,9 +38,17 @@ module tb_reset;
   int nonzero  = 0;
 
   task automatic check(input bit in_reset);
-    for (int bit_index = 0; bit_index < 18; bit_index++) begin
+    for (int bit_index = 0; bit_index < $bits(outputs); bit_index++) begin
       if ($isunknown(outputs[bit_index])) unknowns++;
       else if (in_reset && outputs[bit_index]) nonzero++;
+    end
+  endtask
+
+  // check four times a clock for a number of clocks
+  task automatic watch(input int clocks, input bit in_reset);
+    repeat (clocks) begin
+      #(PERIOD / 4) check(in_reset);
+      #(PERIOD / 4);
     end
   endtask
 
@@ -51,32 +59,20 @@ module tb_reset;
 
     // reset with the clock running
     running = 1;
-    repeat (8) begin
-      #(PERIOD / 4) check(1);
-      #(PERIOD / 4);
-    end
+    watch(8, 1);
 
     // release, wait and first decisions
     @(negedge clk);
     rst_n = 1'b1;
-    repeat (40) begin
-      #(PERIOD / 4) check(0);
-      #(PERIOD / 4);
-    end
+    watch(40, 0);
 
     // reset again between edges, in the middle of the search
     #(PERIOD / 5) rst_n = 1'b0;
     #1 check(1);
-    repeat (4) begin
-      #(PERIOD / 4) check(1);
-      #(PERIOD / 4);
-    end
+    watch(4, 1);
     @(negedge clk);
     rst_n = 1'b1;
-    repeat (40) begin
-      #(PERIOD / 4) check(0);
-      #(PERIOD / 4);
-    end
+    watch(40, 0);
 
     $display("reset_unknowns = %0d", unknowns);
     $display("reset_nonzero = %0d", nonzero);

@@ -23,7 +23,34 @@ smaller carrier.
 
 ## 1 Results
 
-RESULTS_TABLE
+The figures below come from the schematic (no block is drawn yet) and were
+made by the CI run of this revision (`bash .ci/run` in a fresh clone, all
+benches through `signoff run signoff/gustiq.toml`). Mismatch rows ran 16
+fixed-seed samples at each listed corner. The corners are tt (1.8 V, 27 C),
+ss_cold (1.62 V, -30 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C).
+
+| row | limit | worst figure | where | status |
+|---|---|---|---|---|
+| sideband (tx.sideband_dbm) | at least -22 dBm | -17.80 dBm | ss_hot | met |
+| sideband_suppression (tx.image_dbc) | at least 30 dB | 37.8 dB | tt, 16 samples | met |
+| carrier_before_trim (tx.carrier_dbc), stretch | at least 30 dB | 36.3 dB | tt, 16 samples | met |
+| dac_dnl (dac.dnl_lsb) | at most 0.5 LSB | 0.187 LSB | ss_cold, 16 samples | met |
+| dac_monotonic (dac.monotonic) | 1 | 1 | every corner, 16 samples | met |
+| detector_order (detector.correct) | 2 | 2 | every corner, 16 samples | met |
+| supply_current (idd.supply_ma) | at most 14 mA | 9.71 mA | tt | met |
+| function_typical (top.carrier_dbc) | at least 40 dB | TOP_TT | tt | TOP_TT_STATUS |
+| function (top.carrier_dbc) | at least 40 dB | TOP_ALL | TOP_ALL_WHERE | TOP_ALL_STATUS |
+
+The model rows (residual_carrier, settle, offset_before_trim,
+offset_after_trim, model_agreement), the logic bench rows and the flow rows
+have no bench yet. They stand in `signoff/pending`, which CI prints, together
+with every part of the specification that is not built yet.
+
+The detector bench also prints the held difference for each order. Its
+smallest margin is 2.6 mV (ff_hot) and 12.6 mV at ss_hot, with an rfamp gain
+of 32.5 to 34.8 dB at 2 GHz at ss_hot. A run of the same bench at tt without
+mismatch, with -50.0 against -50.6 dBm, decided both orders correctly with
+held differences of 3.9 and 5.0 mV.
 
 ## 2 Getting started
 
@@ -65,4 +92,47 @@ The sources are kept one block a file and one bench a file.
 
 ## 5 Verification
 
-VERIFICATION
+`bash .ci/run` installs what is missing, builds the calibration logic for
+d_cosim, runs the project's tests, runs `signoff run` on every configuration
+in `signoff/` and prints `signoff/pending`. The tests are the pytest suite of
+the measurement code (spectrum, DNL, offset change, logic case runner) and
+the Icarus cases of the calibration search, which print `N passed, M failed`.
+Two search cases with a 1 LSB comparator offset (five times the 0.2 LSB of
+the error budget) fail and are listed as known misses in
+`tests/cases/logic_known_misses.txt`, so they do not fail CI.
+
+The table gives the wall time of each bench in the CI run of this revision,
+taken from the run folders' file times, one ngspice thread a run on 8 cores.
+
+| bench | runs | seconds, all runs | seconds, longest run |
+|---|---|---|---|
+| tx | 20 | 4285 | 224 |
+| dac | 64 | 73 | 2 |
+| detector | 64 | 3279 | 59 |
+| idd | 1 | 180 | 180 |
+| top | 4 | TOP_SUM | TOP_MAX |
+
+CI_WALL
+
+The whole-circuit bench `top` runs the logic in Icarus through d_cosim,
+applies baseband offsets of about +6 LSB on I and -18 LSB on Q, calibrates
+from reset, then sends the full-scale tone and measures the last two
+baseband periods. It keeps the default reltol of 1e-3; at tt the tx bench
+gave the carrier within 0.01 dB of a run at 1e-4. The design notes in
+`doc/notes/` record how the rate of this bench was brought from 2.1 to
+0.56 CPU seconds a simulated ns.
+
+A study of the transconductor's headroom (`make study-offset CORNER=...`)
+applies a 26 mV baseband offset and compares its carrier at idle and with
+the full-scale tone. It gave 20.0 LSB and a change of 0.25 LSB at tt, and
+22.4 LSB and 0.11 LSB at ss_cold (schematic, the kit's process corner with
+typical resistors and capacitors). The tx bench prints the smallest
+saturation margins over a full-scale cycle: the tail keeps 64 mV at tt,
+18.6 mV at ss_cold and -0.9 mV at ss_hot, and the input devices enter triode
+(-90 to -204 mV) in the common-source dip at each LO crossing. Both are open
+and stand in the design review table.
+
+What was not run: the model, agreement, logic and flow benches, the planted
+faults and the layout, none of which is built yet. The noise of the
+detector path is an estimate from `.noise` that the detector bench injects
+as seeded steps.

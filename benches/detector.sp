@@ -151,12 +151,15 @@ alter vnzk dc = m_inz*m_z/sqrt(2e-9)
 save vdd ha hb cmp rfp rfn ap an i(vamp) i(vdet) i(vcmp)
 tran 10p 701n 0 20p
 
-* carrier and amplifier output, noise included
+* carrier and amplifier output, noise included; the output's DC offset
+* is taken out before its rms
 let vd = v(rfp)-v(rfn)
 let vo = v(ap)-v(an)
 meas tran m_rmsa rms vd from=250n to=450n
 meas tran m_rmsb rms vd from=455n to=500n
-meas tran m_rmso rms vo from=250n to=450n
+meas tran m_dco avg vo from=250n to=450n
+let vac = vo-m_dco
+meas tran m_rmso rms vac from=250n to=450n
 let pa_dbm  = 10*log10(m_rmsa^2/100/1m)
 let pb_dbm  = 10*log10(m_rmsb^2/100/1m)
 let gain_db = 20*log10(m_rmso/m_rmsa)

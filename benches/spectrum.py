@@ -23,7 +23,7 @@ class SpectrumError(Exception):
 # Reading
 # ------------------------------------------------------------------------
 
-def read_waveform(path):
+def read_waveform(path, uniform=True):
     if not os.path.isfile(path):
         raise SpectrumError(f"no waveform file {path}")
     times, values = [], []
@@ -46,9 +46,18 @@ def read_waveform(path):
     if not np.all(np.isfinite(values)):
         raise SpectrumError(f"{path}: value not finite")
     steps = np.diff(times)
-    if np.any(steps <= 0) or np.ptp(steps) > 1e-3 * np.mean(steps):
+    if np.any(steps <= 0):
+        raise SpectrumError(f"{path}: time does not rise")
+    if uniform and np.ptp(steps) > 1e-3 * np.mean(steps):
         raise SpectrumError(f"{path}: time step not uniform")
     return times, values
+
+
+def resample(times, values, step):
+    """Linear interpolation onto a uniform grid that ends at the last point."""
+    count = int(np.floor((times[-1] - times[0]) / step)) + 1
+    grid = times[-1] - step * np.arange(count)[::-1]
+    return grid, np.interp(grid, times, values)
 
 
 # ------------------------------------------------------------------------
@@ -111,11 +120,15 @@ def main(argv=None):
     parser.add_argument("--baseband", type=float, default=10.0e6)
     parser.add_argument("--periods", type=int, default=2)
     parser.add_argument("--prefix", default="")
+    parser.add_argument("--resample", type=float, default=0.0,
+                        help="step in s for a record with uneven steps")
     args = parser.parse_args(argv)
 
     path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.file)
     try:
-        times, values = read_waveform(path)
+        times, values = read_waveform(path, uniform=not args.resample)
+        if args.resample:
+            times, values = resample(times, values, args.resample)
         figures = sideband_figures(times, values, args.lo, args.baseband, args.periods)
     except SpectrumError as error:
         print(f"spectrum: {error}", file=sys.stderr)

@@ -41,10 +41,14 @@ Rref   iref 0 10Meg
 * ------------------------------------------------------------------------
 * The DC offsets stand for the leakage to be trimmed. The tone starts once
 * cal_done is high, as a transmitter sends only after calibration.
-Bbip   sip 0 V = vcm + offi/2 + amp*cos(2*pi*fbb*time)*u(v(done_o) - vdd/2)
-Bbin   sin 0 V = vcm - offi/2 - amp*cos(2*pi*fbb*time)*u(v(done_o) - vdd/2)
-Bbqp   sqp 0 V = vcm + offq/2 - amp*sin(2*pi*fbb*time)*u(v(done_o) - vdd/2)
-Bbqn   sqn 0 V = vcm - offq/2 + amp*sin(2*pi*fbb*time)*u(v(done_o) - vdd/2)
+Bbip   sip 0 V = vcm + offi/2 + amp*cos(2*pi*fbb*time)*v(tone)/vdd
+Bbin   sin 0 V = vcm - offi/2 - amp*cos(2*pi*fbb*time)*v(tone)/vdd
+Bbqp   sqp 0 V = vcm + offq/2 - amp*sin(2*pi*fbb*time)*v(tone)/vdd
+Bbqn   sqn 0 V = vcm - offq/2 + amp*sin(2*pi*fbb*time)*v(tone)/vdd
+
+* the tone rises over about 10 ns, since a step stalls the solver
+Rtone  done_o tone 1k
+Ctone  tone 0 10p
 Rbip   sip bbip 100
 Rbin   sin bbin 100
 Rbqp   sqp bbqp 100
@@ -123,17 +127,6 @@ end
 * that raised cal_done
 let settle = floor((tdone - 150n) / 50n + 0.5)
 echo "settle_clocks = $&settle"
-let fail = v(fail_o)[last] gt 0.9
-echo "cal_fail = $&fail"
-
-* returned codes, sign and magnitude
-let mag_i  = (v(ci0_o)[last] gt 0.9) + 2 * (v(ci1_o)[last] gt 0.9) + 4 * (v(ci2_o)[last] gt 0.9) + 8 * (v(ci3_o)[last] gt 0.9) + 16 * (v(ci4_o)[last] gt 0.9)
-let mag_q  = (v(cq0_o)[last] gt 0.9) + 2 * (v(cq1_o)[last] gt 0.9) + 4 * (v(cq2_o)[last] gt 0.9) + 8 * (v(cq3_o)[last] gt 0.9) + 16 * (v(cq4_o)[last] gt 0.9)
-let code_i = mag_i * (1 - 2 * (v(ci5_o)[last] gt 0.9))
-let code_q = mag_q * (1 - 2 * (v(cq5_o)[last] gt 0.9))
-echo "code_i = $&code_i"
-echo "code_q = $&code_q"
-
 * transmit: 100 ns to settle, then two baseband periods
 let tend = tdone + 300n
 set tend_text = "$&tend"
@@ -141,7 +134,19 @@ delete all
 stop when time > $tend_text
 resume
 
-linearize v(rfp) v(rfn)
+* returned codes, sign and magnitude, read once they have settled
+let last   = length(time) - 1
+let mag_i  = (v(ci0_o)[last] gt 0.9) + 2 * (v(ci1_o)[last] gt 0.9) + 4 * (v(ci2_o)[last] gt 0.9) + 8 * (v(ci3_o)[last] gt 0.9) + 16 * (v(ci4_o)[last] gt 0.9)
+let mag_q  = (v(cq0_o)[last] gt 0.9) + 2 * (v(cq1_o)[last] gt 0.9) + 4 * (v(cq2_o)[last] gt 0.9) + 8 * (v(cq3_o)[last] gt 0.9) + 16 * (v(cq4_o)[last] gt 0.9)
+let code_i = mag_i * (1 - 2 * (v(ci5_o)[last] gt 0.9))
+let code_q = mag_q * (1 - 2 * (v(cq5_o)[last] gt 0.9))
+echo "code_i = $&code_i"
+echo "code_q = $&code_q"
+let fail = v(fail_o)[last] gt 0.9
+echo "cal_fail = $&fail"
+
+* The run was stopped early, so linearize would pad to the original stop
+* time. The raw points go out and the spectrum script resamples them.
 let vout = v(rfp) - v(rfn)
 wrdata top_out.txt vout
 .endc

@@ -199,9 +199,11 @@ XObn   cmp  cb   vss  vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
 * Compare window
 * ------------------------------------------------------------------------
 
-* The window opens when az falls and closes when latch falls; armed
-* remembers that az came. It is cleared while ib is off, so that the
-* first decision after det_en rises starts with the window shut.
+* The window opens when az falls and closes when latch falls; arm
+* remembers that az came. It is cleared while ib is off (bon high), so
+* that the first decision after det_en rises starts with the window shut.
+
+* bias detect; the weak pull-up draws about 5 uA while ib flows
 XRon   bon  vss  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 XRoff  bon  ib   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1
@@ -212,7 +214,7 @@ XAp    azb  az   vdd  vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
 XAn    azb  az   vss  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* armed = nor(latch, bon, armedb), armedb = nor(az, armed)
+* arm = nor(latch, bon, armb), armb = nor(az, arm)
 XR1    r1   latch vdd vdd  sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1
 + ad=0.87 as=0.87 pd=6.58 ps=6.58
 XR2    r2   bon  r1   vdd  sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1
@@ -234,7 +236,7 @@ XS3    armb az   vss  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1
 XS4    armb arm  vss  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* wb = not (armed and azb or latch)
+* wb = not (arm and azb or latch)
 XW1    w1   arm  vdd  vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 XW2    w1   azb  vdd  vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1

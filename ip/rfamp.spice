@@ -8,13 +8,20 @@
 * Bias
 * ------------------------------------------------------------------------
 
-* tail master, 20 uA; the tails are counts of this 4/0.5 unit
-XMtm   ib   ib   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1
+* tail master, 20 uA in four 4/0.5 units, each its own mismatch draw,
+* since the tails follow its error
+XMtm1  ib   ib   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMtm2  ib   ib   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMtm3  ib   ib   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMtm4  ib   ib   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * The gates sit 0.45 V below vdd, not at the output level, so that the
 * tails keep 0.2 V at 1.62 V while the loads drop 0.8 V.
-XMgb   gb   ib   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1
+XMgb   gb   ib   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 m=4 mult=4
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRgb   vdd  gb   vss  sky130_fd_pr__res_high_po_1p41 l=96.41
 XCgb   gb   vss  sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
@@ -38,8 +45,8 @@ XM1p   o1n  g1p  s1   vss  sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 nf=1
 XM1n   o1p  g1n  s1   vss  sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 nf=1
 + ad=4.06 as=4.06 pd=28.58 ps=28.58
 
-* 1.1 mA tail, 55 units
-XMt1   s1   ib   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 m=55 mult=55
+* 1.1 mA tail, 220 units
+XMt1   s1   ib   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 m=220 mult=220
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * 1.46 kohm, 0.8 V drop
@@ -62,7 +69,7 @@ XM2p   o2n  g2p  s2   vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=1
 XM2n   o2p  g2n  s2   vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=1
 + ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-XMt2   s2   ib   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 m=55 mult=55
+XMt2   s2   ib   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 m=220 mult=220
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 XR2p   vdd  o2p  vss  sky130_fd_pr__res_high_po_1p41 l=5.11
@@ -83,7 +90,7 @@ XM3p   outn g3p  s3   vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=1
 XM3n   outp g3n  s3   vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=1
 + ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-XMt3   s3   ib   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 m=55 mult=55
+XMt3   s3   ib   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 m=220 mult=220
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 XR3p   vdd  outp vss  sky130_fd_pr__res_high_po_1p41 l=5.11

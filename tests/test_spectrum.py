@@ -113,3 +113,25 @@ def test_phasor_phase_and_sign():
     assert abs(plus) == pytest.approx(0.01, rel=1e-6)
     assert np.angle(plus) == pytest.approx(0.5, abs=1e-6)
     assert minus == pytest.approx(-plus)
+
+
+def test_uneven_record_resampled(tmp_path, capsys):
+    rng = np.random.default_rng(7)
+    times = np.cumsum(rng.uniform(1e-12, 4e-12, 150000))
+    values = (0.1 * np.cos(2 * math.pi * (LO + BASEBAND) * times)
+              + 0.001 * np.cos(2 * math.pi * LO * times))
+    write(tmp_path / "out.txt", times, values)
+    os.environ["SIGNOFF_DIR"] = str(tmp_path)
+    assert spectrum.main(["out.txt", "--resample", "1e-12"]) == 0
+    out = capsys.readouterr().out
+    assert "sideband_dbm = -13.01" in out
+    assert "carrier_dbc = 40.0" in out
+
+
+def test_time_running_back_fails(tmp_path, capsys):
+    times, values = record(0.1, 0.001, 0.0001)
+    times[200] = times[198]
+    write(tmp_path / "out.txt", times, values)
+    os.environ["SIGNOFF_DIR"] = str(tmp_path)
+    assert spectrum.main(["out.txt", "--resample", "5e-12"]) != 0
+    assert capsys.readouterr().out == ""

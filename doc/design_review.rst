@@ -55,7 +55,7 @@ them and come from the schematic unless marked otherwise.
      - Decisions pipelined at 3 clocks, an 8-clock wait, its own
        ``minutes``, reltol 1e-4, the rate measured on a short slice first.
      - ``top`` at tt and ss_hot, with the run times recorded.
-     - Open. A 0.5 us slice with stand-ins for the DAC and detector path took 137 s (reltol 1e-4). With every block on transistors the rate was 2.1 s a ns at reltol 1e-4, and 0.56 s a ns after matched fingers were merged into multi-finger devices at reltol 1e-3. The run times of ``top`` are in the README.
+     - Open. A 0.5 us slice with stand-ins for the DAC and detector path took 137 s (reltol 1e-4). With every block on transistors the rate was 2.1 s a ns at reltol 1e-4, and 0.56 s a ns after matched fingers were merged into multi-finger devices at reltol 1e-3. The four ``top`` runs then took 36 to 42 minutes each, inside their 90-minute limit but past the 25-minute target.
    * - R4
      - The CI budget left out the fault phase and underpriced the model runs.
      - blocker

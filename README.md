@@ -24,8 +24,10 @@ smaller carrier.
 ## 1 Results
 
 The figures below come from the schematic (no block is drawn yet) and were
-made by the CI run of this revision (`bash .ci/run` in a fresh clone, all
-benches through `signoff run signoff/gustiq.toml`). Mismatch rows ran 16
+made by a whole CI run (`bash .ci/run` in a fresh clone with an empty HOME)
+one revision back, whose benches other than `top` are unchanged here. The
+`top` rows come from `signoff sim signoff/gustiq.toml top` at the four
+corners on this revision, after a fix to that bench's output window. Mismatch rows ran 16
 fixed-seed samples at each listed corner. The corners are tt (1.8 V, 27 C),
 ss_cold (1.62 V, -30 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C).
 
@@ -38,8 +40,8 @@ ss_cold (1.62 V, -30 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C).
 | dac_monotonic (dac.monotonic) | 1 | 1 | every corner, 16 samples | met |
 | detector_order (detector.correct) | 2 | 2 | every corner, 16 samples | met |
 | supply_current (idd.supply_ma) | at most 14 mA | 9.71 mA | tt | met |
-| function_typical (top.carrier_dbc) | at least 40 dB | TOP_TT | tt | TOP_TT_STATUS |
-| function (top.carrier_dbc) | at least 40 dB | TOP_ALL | TOP_ALL_WHERE | TOP_ALL_STATUS |
+| function_typical (top.carrier_dbc) | at least 40 dB | 41.2 dB | tt | met |
+| function (top.carrier_dbc) | at least 40 dB | 36.5 dB | ss_cold | not met (42.9 at ss_hot, 42.5 at ff_hot), pending |
 
 The model rows (residual_carrier, settle, offset_before_trim,
 offset_after_trim, model_agreement), the logic bench rows and the flow rows
@@ -101,7 +103,7 @@ Two search cases with a 1 LSB comparator offset (five times the 0.2 LSB of
 the error budget) fail and are listed as known misses in
 `tests/cases/logic_known_misses.txt`, so they do not fail CI.
 
-The table gives the wall time of each bench in the CI run of this revision,
+The table gives the wall time of each bench in those runs,
 taken from the run folders' file times, one ngspice thread a run on 8 cores.
 
 | bench | runs | seconds, all runs | seconds, longest run |
@@ -110,9 +112,11 @@ taken from the run folders' file times, one ngspice thread a run on 8 cores.
 | dac | 64 | 73 | 2 |
 | detector | 64 | 3279 | 59 |
 | idd | 1 | 180 | 180 |
-| top | 4 | TOP_SUM | TOP_MAX |
+| top | 4 | 9730 | 2512 |
 
-CI_WALL
+The whole CI run took 16 minutes up to the start of `top`. The four `top`
+runs of this revision took 36 to 42 minutes each (settle 50 to 59 clocks,
+cal_fail 0 at every corner), so CI takes about an hour on 8 cores.
 
 The whole-circuit bench `top` runs the logic in Icarus through d_cosim,
 applies baseband offsets of about +6 LSB on I and -18 LSB on Q, calibrates

@@ -43,10 +43,12 @@ ss_cold (1.62 V, -30 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C).
 | function_typical (top.carrier_dbc) | at least 40 dB | 41.2 dB | tt | met |
 | function (top.carrier_dbc) | at least 40 dB | 36.5 dB | ss_cold | not met (42.9 at ss_hot, 42.5 at ff_hot), pending |
 
-The model rows (residual_carrier, settle, offset_before_trim,
-offset_after_trim, model_agreement), the logic bench rows and the flow rows
-have no bench yet. They stand in `signoff/pending`, which CI prints, together
-with every part of the specification that is not built yet.
+The model rows (residual_carrier, settle, model_agreement), the logic bench
+rows and the flow rows have no bench yet. They stand in `signoff/pending`,
+which CI prints, together with every part of the specification that is not
+built yet. The two stated model figures (offset_before_trim and
+offset_after_trim) have no limit, so they stand under the model's own key
+there rather than as rows.
 
 The detector bench also prints the held difference for each order. Its
 smallest margin is 2.6 mV (ff_hot) and 12.6 mV at ss_hot, with an rfamp gain

@@ -125,7 +125,7 @@ them and come from the schematic unless marked otherwise.
        budget.
      - The offset study (idle against full scale); the model bench when
        it is built.
-     - Measured, model not built yet. The offset study gives 0.25 LSB at tt and 0.11 LSB at ss_cold, under 0.5 LSB. The model's two leakage vectors stand in the pending list with the model.
+     - Measured, model not built yet. The offset study gives 0.25 LSB at tt and 0.11 LSB at ss_cold, under 0.5 LSB, for a 26 mV offset on I alone with typical R and C. One-off fixed-code runs at the ss_cold corner (high R and C) with the ``top`` bench's offsets on both axes put the carrier's zero at I -3.65, Q 16.1 at idle and I -4.0, Q 16.5 with the full-scale tone, a change of 0.53 LSB, at the proposed 0.5 LSB. The model's two leakage vectors stand in the pending list with the model.
    * - S3
      - With ``code_q[4]`` tied low in the top level every row still passed,
        because the whole-circuit offset needed under 16 LSB on each axis.

@@ -24,4 +24,8 @@ centre-tapped spiral does, and every bench terminates the next stage as
 50 ohm a side to a decoupled centre, which is how a terminated differential
 input loads the common mode. The detector path itself still has no
 common-mode rejection at 8 to 16 GHz, so a next stage with a high
-common-mode impedance would saturate it again. That remains open.
+common-mode impedance would saturate it again.
+
+The terminated load was not enough: the detector stayed saturated at every
+corner. The note "Detector swamped by the quads' common mode at every
+corner" gives the cause and the fix in the tuning capacitor and the rfamp.

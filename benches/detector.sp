@@ -53,14 +53,10 @@ XLcq   ibcq   ibcq   0  0  sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.
 * Output network
 * ------------------------------------------------------------------------
 
-* the network of the top level: coil, the tuning capacitor split into one
-* a side to ground, and the next stage, 50 ohm a side to a decoupled centre
+* 21.95 um square tunes the loaded network to 2.0 GHz (zero phase)
 Xcoil  rfp    rfn    vdd    coil
-XCtp   rfp    0      sky130_fd_pr__cap_mim_m3_1 w=31.11 l=31.11
-XCtn   rfn    0      sky130_fd_pr__cap_mim_m3_1 w=31.11 l=31.11
-Rloadp rfp    tc     50
-Rloadn rfn    tc     50
-Ctc    tc     0      10p
+XCt    rfp    rfn    sky130_fd_pr__cap_mim_m3_1 w=21.95 l=21.95
+Rload  rfp    rfn    100
 
 * drain capacitance of the two switching quads, an estimate
 Cqp    rfp    0      100f
@@ -89,18 +85,6 @@ Vnzk   nzk    0      0
 
 Bcp    rfp    0      I = (v(lev) + v(nz)*v(nzk))*v(zinv)*sin(4e9*pi*time)
 Bcn    rfn    0      I = -(v(lev) + v(nz)*v(nzk))*v(zinv)*sin(4e9*pi*time)
-
-* Common mode of the two quads. Their common-source nodes ripple at twice
-* the LO, and with I and Q a quarter period apart what reaches the drains
-* is at four and eight times the LO, in phase on both sides. The currents
-* are those of the whole circuit at ss_cold: 32 and 44.5 mV at the tap
-* across the 34 and 48 ohm a side of a differential tuning capacitor.
-.param icm8  = 0.95m
-.param icm16 = 0.93m
-Icm8p  rfp    0      sin(0 {icm8} 8e9)
-Icm8n  rfn    0      sin(0 {icm8} 8e9)
-Icm16p rfp    0      sin(0 {icm16} 16e9)
-Icm16n rfn    0      sin(0 {icm16} 16e9)
 Iac    rfp    rfn    dc 0 ac 1
 
 * ------------------------------------------------------------------------

@@ -36,7 +36,7 @@ them and come from the schematic unless marked otherwise.
      - ``tx`` prints ``tail_margin_mv`` and ``input_margin_mv`` over a
        full-scale cycle; the offset study prints the change of the
        offset's carrier from idle to full scale.
-     - Open. CI run of this revision (schematic): tail margin 64 mV at tt, 18.6 mV at ss_cold and -0.9 mV at ss_hot; input margin -90 to -204 mV at every corner, because the input devices enter triode in the common-source dip at each LO crossing. The offset study (schematic, kit process corner with typical R and C) gives a 26 mV offset as 20.0 LSB at tt and 22.4 LSB at ss_cold, changing by 0.25 LSB and 0.11 LSB from idle to full scale.
+     - Open. CI run of revision 6cb3834 (schematic): tail margin 64 mV at tt, 18.6 mV at ss_cold and -0.9 mV at ss_hot; input margin -90 to -204 mV at every corner, because the input devices enter triode in the common-source dip at each LO crossing. The offset study (schematic, kit process corner with typical R and C) gives a 26 mV offset as 20.0 LSB at tt and 22.4 LSB at ss_cold, changing by 0.25 LSB and 0.11 LSB from idle to full scale.
    * - R2
      - Leakage beyond the clamp, a comparator offset or a stuck ``cmp`` leave
        the search at the clamp with no reversal, so ``cal_done`` never rises.
@@ -71,7 +71,7 @@ them and come from the schematic unless marked otherwise.
        path designed to resolve 0.6 dB at -50 dBm.
      - ``detector`` prints ``margin_mv`` for every sample; a recorded run
        at tt gives the held difference for -50.0 against -50.6 dBm.
-     - Met on the schematic: correct = 2 in all 64 runs (4 corners, 16 samples); margin_mv from 2.6 mV (ff_hot) to 88 mV (ss_cold). The -50.0 against -50.6 dBm run is recorded in the README.
+     - Met on the detector bench (schematic, CI run of revision 6cb3834): correct = 2 in all 64 runs (4 corners, 16 samples); margin_mv from 2.2 mV (ff_hot) to 87 mV (ss_cold). The -50.0 against -50.6 dBm run is recorded in the README. In the whole circuit the path is saturated by the quads' common mode, which the bench does not inject yet (W1).
    * - R6
      - With a fixed bias and DC-coupled stages the rfamp loses its gain at
        ss_hot and stage 1's offset compresses stage 3, so the held difference
@@ -80,7 +80,7 @@ them and come from the schematic unless marked otherwise.
      - Every rfamp stage ac-coupled, 26 dB or more at 2 GHz at ss_hot, the
        detector target set at ss_hot with mismatch.
      - ``detector`` at ss_hot with 16 samples.
-     - Met on the schematic at ss_hot: correct = 2 and margin_mv 12.6 to 25.5 mV over 16 samples, rfamp gain 32.5 to 34.8 dB at 2 GHz.
+     - Met on the detector bench at ss_hot (schematic, CI run of revision 6cb3834): correct = 2 and margin_mv 14.2 to 26.0 mV over 16 samples, rfamp gain 32.2 to 33.2 dB at 2 GHz. The bench has no common mode yet (W1).
    * - R7
      - The review took the sideband as 4/pi of the signal current times the
        load, 6 dB above the plan.
@@ -89,7 +89,7 @@ them and come from the schematic unless marked otherwise.
        R/2 per unit of differential current, so 2/pi of the current times R
        is right.
      - ``tx`` sideband at tt against the plan's -16.7 dBm.
-     - Confirmed: the tx sideband at tt is -16.57 dBm (schematic, CI run of this revision) against the plan's -16.7 dBm.
+     - Confirmed: the tx sideband at tt is -16.57 dBm (schematic, CI run of revision 6cb3834) against the plan's -16.7 dBm.
 
 .. list-table:: Cases of the second review of the plan
    :header-rows: 1
@@ -134,3 +134,37 @@ them and come from the schematic unless marked otherwise.
        I and -18 LSB on Q, so the Q search must use bit 4.
      - ``top`` at every corner.
      - Fixed: ``top`` applies +7.3 mV on I and -22 mV on Q (about +6 and -18 LSB).
+
+.. list-table:: Findings of the whole-circuit runs
+   :header-rows: 1
+   :widths: 5 28 8 25 17 17
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+     - status
+   * - W1
+     - The quads' common-mode current at four and eight times the LO reaches
+       the detector tap, the rfamp passes it, and the square-law pair
+       rectifies it until its node sits near ground. The held differences
+       shrink to a few mV and offsets set the decisions: at ss_cold the
+       search ended about 3 LSB from the optimum on both axes and the
+       function row missed (36.5 dB). The detector bench drove a purely
+       differential carrier and did not see it.
+     - major
+     - Planned: keep the common mode out of the square-law stage (a
+       tuning capacitor split into one a side to vss, and common-mode
+       impedance in the rfamp tails or a common-mode-driven dummy pair),
+       and have the detector bench inject the quads' common-mode currents
+       at 8 and 16 GHz through the top level's network.
+     - ``detector`` at every corner with 16 samples and the common-mode
+       currents; ``top`` at every corner.
+     - Open, in the pending list. The cause was found with fixed-code
+       runs at ss_cold. A trial with the split capacitor and 150 or 75
+       ohm tail resistors fixed the decisions at ss_cold but put the rfamp
+       tails in triode at ss_hot, where the detector row then failed in
+       one sample of 16, so it was taken out. The note on the detector
+       swamped by the quads' common mode gives the runs.
+

@@ -30,14 +30,8 @@ Xdacq  vdd vss ibdacq ibcasq cq0 cq1 cq2 cq3 cq4 cq5 csqp csqn caldac
 * Tuning capacitor
 * ------------------------------------------------------------------------
 * Tunes the 6 nH coil to 2.0 GHz with the quads' drains, the detector
-* tap and the wire loads. It is split into one capacitor a side to vss,
-* twice the area of a single differential one, so that the differential
-* tuning is the same while the quads' common-mode current at four and
-* eight times the LO (about 0.95 mA a side) sees 12 ohm at 8 GHz and
-* 5 ohm at 16 GHz instead of 34 and 48 ohm. That common mode otherwise
-* reaches the detector and swamps it.
-XCtp   rfp  vss  sky130_fd_pr__cap_mim_m3_1 w=31.11 l=31.11
-XCtn   rfn  vss  sky130_fd_pr__cap_mim_m3_1 w=31.11 l=31.11
+* tap and the wire loads.
+XCtune rfp rfn sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * ------------------------------------------------------------------------
 * Detector path

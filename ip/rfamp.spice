@@ -46,14 +46,7 @@ XM1n   o1p  g1n  s1   vss  sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 nf=1
 + ad=4.06 as=4.06 pd=28.58 ps=28.58
 
 * 1.1 mA tail, 220 units
-* 75 ohm between the pair's sources and the tail. The differential
-* signal does not see it, but the common mode at four and eight times the
-* LO no longer sees only the large drain capacitance of the 220 tail
-* units. 150 ohm passed 12 times less common mode through the three stages
-* at ss_cold but left the tails at 0.1 V in triode at ss_hot, where the
-* first decision then failed; 75 ohm keeps them at 0.14 V.
-XRt1   s1   t1   sky130_fd_pr__res_generic_po w=4 l=6.2
-XMt1   t1   ib   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 m=220 mult=220
+XMt1   s1   ib   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 m=220 mult=220
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * 1.46 kohm, 0.8 V drop
@@ -76,9 +69,7 @@ XM2p   o2n  g2p  s2   vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=1
 XM2n   o2p  g2n  s2   vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=1
 + ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* as stage 1
-XRt2   s2   t2   sky130_fd_pr__res_generic_po w=4 l=6.2
-XMt2   t2   ib   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 m=220 mult=220
+XMt2   s2   ib   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 m=220 mult=220
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 XR2p   vdd  o2p  vss  sky130_fd_pr__res_high_po_1p41 l=5.11
@@ -99,9 +90,7 @@ XM3p   outn g3p  s3   vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=1
 XM3n   outp g3n  s3   vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=1
 + ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* as stage 1
-XRt3   s3   t3   sky130_fd_pr__res_generic_po w=4 l=6.2
-XMt3   t3   ib   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 m=220 mult=220
+XMt3   s3   ib   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 m=220 mult=220
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 XR3p   vdd  outp vss  sky130_fd_pr__res_high_po_1p41 l=5.11

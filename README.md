@@ -24,12 +24,11 @@ smaller carrier.
 ## 1 Results
 
 The figures below come from the schematic (no block is drawn yet) and were
-made by a whole CI run (`bash .ci/run` in a fresh clone with an empty HOME)
-one revision back, whose benches other than `top` are unchanged here. The
-`top` rows come from `signoff sim signoff/gustiq.toml top` at the four
-corners on this revision, after a fix to that bench's output window. Mismatch rows ran 16
-fixed-seed samples at each listed corner. The corners are tt (1.8 V, 27 C),
-ss_cold (1.62 V, -30 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C).
+made by the whole CI run of revision 6cb3834 (`bash .ci/run` in a fresh
+clone with an empty HOME), whose circuits and benches are those of this
+revision. Mismatch rows ran 16 fixed-seed samples at each listed corner.
+The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -30 C), ss_hot (1.62 V,
+85 C) and ff_hot (1.98 V, 85 C).
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
@@ -39,9 +38,9 @@ ss_cold (1.62 V, -30 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C).
 | dac_dnl (dac.dnl_lsb) | at most 0.5 LSB | 0.187 LSB | ss_cold, 16 samples | met |
 | dac_monotonic (dac.monotonic) | 1 | 1 | every corner, 16 samples | met |
 | detector_order (detector.correct) | 2 | 2 | every corner, 16 samples | met |
-| supply_current (idd.supply_ma) | at most 14 mA | 9.71 mA | tt | met |
+| supply_current (idd.supply_ma) | at most 14 mA | 9.76 mA | tt | met |
 | function_typical (top.carrier_dbc) | at least 40 dB | 41.2 dB | tt | met |
-| function (top.carrier_dbc) | at least 40 dB | 36.5 dB | ss_cold | not met (42.9 at ss_hot, 42.5 at ff_hot), pending |
+| function (top.carrier_dbc) | at least 40 dB | 36.5 dB | ss_cold | not met (42.9 at ss_hot, 42.5 at ff_hot), pending: the detector is saturated by the quads' common mode |
 
 The model rows (residual_carrier, settle, model_agreement), the logic bench
 rows and the flow rows have no bench yet. They stand in `signoff/pending`,
@@ -50,11 +49,19 @@ built yet. The two stated model figures (offset_before_trim and
 offset_after_trim) have no limit, so they stand under the model's own key
 there rather than as rows.
 
-The detector bench also prints the held difference for each order. Its
-smallest margin is 2.6 mV (ff_hot) and 12.6 mV at ss_hot, with an rfamp gain
-of 32.5 to 34.8 dB at 2 GHz at ss_hot. A run of the same bench at tt without
-mismatch, with -50.0 against -50.6 dBm, decided both orders correctly with
-held differences of 3.9 and 5.0 mV.
+The detector bench also prints the held difference for each order. In that
+run its smallest margin was 2.2 mV (ff_hot) and 14.2 mV at ss_hot, with an
+rfamp gain of 32.2 to 33.2 dB at 2 GHz at ss_hot. An earlier run of the same
+bench at tt without mismatch, with -50.0 against -50.6 dBm, decided both
+orders correctly with held differences of 3.9 and 5.0 mV.
+
+The detector bench drives its network with a purely differential carrier.
+In the whole circuit the quads' common mode at 8 and 16 GHz reaches the
+square-law stage and saturates it at every corner, which is why the search
+at ss_cold ended about 3 LSB from the optimum on both axes. The design note
+on the detector swamped by the quads' common mode gives the runs, the fix
+that was tried and why it is not in yet; the case stands in
+`signoff/pending` as cm_rejection.
 
 ## 2 Getting started
 

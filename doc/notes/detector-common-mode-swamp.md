@@ -47,26 +47,45 @@ ground rail. The detector bench drove its network with a purely
 differential 2 GHz current and a floating 100 ohm load, so it did not see
 this.
 
-## Fix
+## Fix tried, not in the circuit yet
 
-- The tuning capacitor is split into one capacitor a side to vss, each of
-  twice the area, which keeps the differential tuning and gives the
-  common mode 12 ohm at 8 GHz and 5 ohm at 16 GHz (AC run of the network
-  at tt).
-- Each rfamp stage has a resistor between its pair's sources and its
-  tail. The differential signal does not see it. With 150 ohm the three
-  stages passed about 12 times less common mode at 8 GHz at ss_cold, but
-  the detector bench (with its common-mode currents) then failed the
-  first decision in most ss_hot samples (held difference down to
-  -69.5 mV): the tail node sat at 0.10 V, in triode. With 75 ohm it sits
-  at 0.14 V and samples 2 and 7 at ss_hot decided both orders with
-  22.2 and 17.3 mV (one-off copies of the sign-off's detector decks).
-- The detector bench now uses the top level's network (split capacitors,
-  next stage 50 ohm a side to a decoupled centre) and injects the quads'
-  common-mode currents at 8 and 16 GHz, so the detector row judges the
-  path with the common mode that the whole circuit makes.
+- The tuning capacitor split into one capacitor a side to vss, each of
+  twice the area, keeps the differential tuning and gives the common mode
+  12 ohm at 8 GHz and 5 ohm at 16 GHz (AC run of the network at tt). In
+  the sign-off's tx deck at ss_cold, ss_hot and ff_hot it left the
+  sideband, image and carrier figures as they were (-16.94, -17.79 and
+  -16.37 dBm).
+- A resistor between each rfamp pair's sources and its tail is a virtual
+  ground for the differential signal and raises the common-mode
+  impedance of the tail. With 150 ohm the three stages passed about 12
+  times less common mode at 8 GHz at ss_cold.
+- The detector bench was given the top level's network (split capacitors,
+  next stage 50 ohm a side to a decoupled centre) and the quads'
+  common-mode currents at 8 and 16 GHz, so that the detector row judges
+  the path with the common mode that the whole circuit makes.
 
-With both circuit changes (150 ohm) the same runs at ss_cold gave a square-law node
-at 0.48 V, 5.8 mV of common mode at 8 GHz at the rfamp outputs, held
-differences of about 250 mV at 3 LSB either side of the optimum, and a
-decision that changes sign at Q 16.0 against the optimum of 16.1.
+With the split capacitor and 150 ohm, the fixed-code runs at ss_cold gave
+a square-law node at 0.48 V, 5.8 mV of common mode at 8 GHz at the rfamp
+outputs, held differences of about 250 mV at 3 LSB either side of the
+optimum, and a decision that changed sign at Q 16.0 against the optimum
+of 16.1. But the detector bench then failed the first decision in most
+ss_hot samples (held difference down to -69.5 mV), and without the
+common-mode currents it still failed, while the old rfamp with them
+passed: the tail node sat at 0.10 V, in triode, and the first sample read
+lower than the second by tens of mV. With 75 ohm the tail node sat at
+0.14 V. The CI run of that trial (clean clone of revision 8f191f0,
+stopped by hand once its tx, dac and detector benches had run) decided
+both orders in all 16 samples at tt, ss_cold and ff_hot, but ss_hot
+sample 9 still failed its first decision (-16.1 mV) and sample 6 kept
+only 2.9 mV. The detector row had been met, so the trial was taken out
+again; its whole-circuit runs were not made.
+
+## Still open
+
+The rfamp tails have about 0.2 V at ss_hot, too little for a series
+resistor. The next attempts are to give the tails headroom (a lower gate
+bias for the pairs, at some cost in their drain margin) so that the tail
+resistor fits, or to make the square-law stage itself reject common mode
+(a dummy pair driven by the input common mode through small capacitors).
+Until then the detector bench injects no common mode, and the case stands
+in the pending list.

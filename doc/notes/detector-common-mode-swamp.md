@@ -10,7 +10,7 @@ and passed with 41.2 dB.
 ## How it was found
 
 All runs below are schematic runs at ss_cold (ss, 1.62 V, -30 C, high R
-and C), made from the sign-off's generated tx deck with the codes, the
+and C), except the one tt figure named as such, made from the sign-off's generated tx deck with the codes, the
 detector path controls and the top bench's baseband offsets (+7.3 mV on I,
 -22 mV on Q) applied as fixed sources. They were one-off runs; their decks
 are not kept in the repository.
@@ -53,8 +53,8 @@ this.
   twice the area, keeps the differential tuning and gives the common mode
   12 ohm at 8 GHz and 5 ohm at 16 GHz (AC run of the network at tt). In
   the sign-off's tx deck at ss_cold, ss_hot and ff_hot it left the
-  sideband, image and carrier figures as they were (-16.94, -17.79 and
-  -16.37 dBm).
+  sideband, image and carrier figures as they were (sidebands -16.94,
+  -17.79 and -16.37 dBm, in that order).
 - A resistor between each rfamp pair's sources and its tail is a virtual
   ground for the differential signal and raises the common-mode
   impedance of the tail. With 150 ohm the three stages passed about 12

@@ -28,4 +28,5 @@ common-mode impedance would saturate it again.
 
 The terminated load was not enough: the detector stayed saturated at every
 corner. The note "Detector swamped by the quads' common mode at every
-corner" gives the cause and the fix in the tuning capacitor and the rfamp.
+corner" gives the cause and the fix that was tried, which is not in the
+circuit yet.

@@ -7,7 +7,10 @@
 .include ip/gustiq.spice
 
 * The default reltol of 1e-3 is kept. The tx bench at tt gave the same
-* carrier within 0.01 dB at 1e-4, which runs twice as long.
+* carrier within 0.01 dB at 1e-4, which runs twice as long. KLU gave the
+* same output as Sparse to 1e-10 on a 100 ns slice at ss_cold and ran
+* 1.12 times as fast; a larger maximum step ran slower.
+.options klu
 
 .param fbb   = 10e6
 .param amp   = 0.2

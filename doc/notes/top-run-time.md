@@ -27,3 +27,20 @@ with its whole area, as the sum of separate units would, and the dac bench
 still holds DNL within 0.19 LSB at ss_cold over 16 samples. The whole-circuit
 bench keeps the default reltol of 1e-3: the tx bench at tt gave the carrier
 within 0.01 dB and the sideband within 0.005 dB of a run at 1e-4.
+
+## Solver and step
+
+A 100 ns slice of the `top` deck at ss_cold (schematic, the first cut's
+blocks, one thread, one-off runs whose decks are not kept) was timed with
+each setting. The output's 2 GHz phasor over the
+last 50 ns was compared with the Sparse run.
+
+| solver and maximum step | CPU seconds | phasor against Sparse |
+|---|---|---|
+| Sparse, 5 ps | 66.2 | reference (3.498 mV) |
+| KLU, 5 ps | 59.4 | equal to 1e-10 |
+| KLU, 10 ps | 71.0 | 0.06 % larger, 0.08 degrees |
+| KLU, 20 ps | 72.0 | 0.04 % larger, 0.10 degrees |
+
+The bench now selects KLU and keeps the 5 ps maximum step. A larger step
+was slower, because more steps were rejected at the LO edges.

@@ -7,7 +7,7 @@ CORNER  ?= tt
 BENCH   ?= tx
 PYTHON  ?= python3
 
-.PHONY: all setup main test test-python bench signoff ci study-offset
+.PHONY: all setup main test test-python bench signoff ci study-offset study-headroom study-sign
 
 all: rtl
 
@@ -44,14 +44,56 @@ ci:
 	bash .ci/run
 
 # ------------------------------------------------------------------------
+# Layout of the mixer core
+# ------------------------------------------------------------------------
+PYTHON_EXE ?= /opt/eda/bin/python
+
+.PHONY: layout layout-plot extract
+
+layout:
+	mkdir -p build/layout
+	$(PYTHON_EXE) layout/mixcore.py build/layout/mixcore.gds
+
+# Magic's extraction with each device's fingers merged, which the
+# whole-circuit benches simulate
+extract: layout
+	signoff extract signoff/mixcore.toml mixcore
+	$(PYTHON) layout/merge_fingers.py build/extracted/mixcore.spice build/extracted/mixcore_merged.spice
+
+# committed picture of the layout
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot_mixcore.py build/layout/mixcore.gds doc/mixcore_layout.png
+
+# ------------------------------------------------------------------------
 # Studies, recorded in doc/ and not part of sign-off
 # ------------------------------------------------------------------------
-# idle to full-scale change of a 26 mV offset's carrier: make study-offset CORNER=ss_cold
-STUDY := build/study/offset_$(CORNER)
+# Each study runs its deck at one corner in $(STUDY_ROOT)/NAME_CORNER, on
+# the schematic or, with CORE=extracted, on the merged extraction of the
+# mixer core, e.g. make study-offset CORNER=ss_cold CORE=extracted.
+CORE       ?= schematic
+STUDY_ROOT ?= build/study
+STUDY_DIR   = $(STUDY_ROOT)/$(1)_$(CORNER)
+define study_deck
+	mkdir -p $(call STUDY_DIR,$(1))
+	benches/study_header.sh $(CORNER) $(CORE) > $(call STUDY_DIR,$(1))/header.spice
+	printf 'set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n' > $(call STUDY_DIR,$(1))/.spiceinit
+	cp benches/$(2) $(call STUDY_DIR,$(1))/
+	cd $(call STUDY_DIR,$(1)) && ngspice -b $(2) > ngspice.log 2>&1
+endef
+
+# idle to full-scale change of the carrier of the top bench's offsets
 study-offset:
-	mkdir -p $(STUDY)
-	benches/study_header.sh $(CORNER) > $(STUDY)/header.spice
-	echo "set num_threads=1" > $(STUDY)/.spiceinit
-	cp benches/offset_gain.sp $(STUDY)/
-	cd $(STUDY) && ngspice -b offset_gain.sp > ngspice.log 2>&1
-	$(PYTHON) benches/offset_gain.py $(STUDY) | tee $(STUDY)/figures.txt
+	$(call study_deck,offset,offset_gain.sp)
+	$(PYTHON) benches/offset_gain.py $(call STUDY_DIR,offset) | tee $(call STUDY_DIR,offset)/figures.txt
+
+# plateau voltage, tail current and tail margin over a full-scale cycle
+study-headroom:
+	$(call study_deck,headroom,study_headroom.sp)
+	grep -E '^[a-z_]+ = -?[0-9]' $(call STUDY_DIR,headroom)/ngspice.log > $(call STUDY_DIR,headroom)/figures.txt
+	grep -q '^tail_margin_mv = ' $(call STUDY_DIR,headroom)/figures.txt
+	cat $(call STUDY_DIR,headroom)/figures.txt
+
+# carrier of code +0 against -0 on each axis
+study-sign:
+	$(call study_deck,sign,study_sign.sp)
+	$(PYTHON) benches/sign_flip.py $(call STUDY_DIR,sign) | tee $(call STUDY_DIR,sign)/figures.txt

@@ -53,12 +53,18 @@ XLcq   ibcq   ibcq   0  0  sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.
 * Output network
 * ------------------------------------------------------------------------
 
-* 21.95 um square tunes the loaded network to 2.0 GHz (zero phase)
+* the top level's network: coil, the tuning capacitor split a side to
+* ground, and the next stage, 50 ohm a side to a decoupled centre
 Xcoil  rfp    rfn    vdd    coil
-XCt    rfp    rfn    sky130_fd_pr__cap_mim_m3_1 w=21.95 l=21.95
-Rload  rfp    rfn    100
+XCtp   rfp    0      sky130_fd_pr__cap_mim_m3_1 w=31.11 l=31.11
+XCtn   rfn    0      sky130_fd_pr__cap_mim_m3_1 w=31.11 l=31.11
+Rloadp rfp    tc     50
+Rloadn rfn    tc     50
+Ctc    tc     0      10p
 
-* drain capacitance of the two switching quads, an estimate
+* Drain capacitance of the two switching quads, an estimate. At tt the
+* network with the mixcore itself (idle, LO held at the rails) in its
+* place resonated 8 MHz higher.
 Cqp    rfp    0      100f
 Cqn    rfn    0      100f
 
@@ -79,12 +85,31 @@ Vzinv  zinv   0      0
 * Noise, an estimate: the in-phase part of the tap noise near 2 GHz, the
 * part that the square law turns into baseband, rides on lev as seeded
 * steps of 2 ns. Its size comes from the noise run of the network and the
-* amplifier; the detector's and the comparator's own noise is not added.
+* amplifier, with the modulator's own output noise added in power; the
+* detector's and the comparator's own noise is not added.
 Vnz    nz     0      dc 0 trrandom(2 2n 0.37n 1 0)
 Vnzk   nzk    0      0
 
 Bcp    rfp    0      I = (v(lev) + v(nz)*v(nzk))*v(zinv)*sin(4e9*pi*time)
 Bcn    rfn    0      I = -(v(lev) + v(nz)*v(nzk))*v(zinv)*sin(4e9*pi*time)
+
+* ------------------------------------------------------------------------
+* Common mode of the two quads
+* ------------------------------------------------------------------------
+
+* The quads' common sources ripple at twice the LO, and with I and Q a
+* quarter period apart the drains draw a common-mode current at 8 and
+* 16 GHz, the same on both sides. The control section sets amplitude and
+* phase for the corner; phase is taken from the I LO's rising edge.
+Vk8    k8     0      0
+Vp8    p8     0      0
+Vk16   k16    0      0
+Vp16   p16    0      0
+Bcmp   rfp    0      I = v(k8)*sin(16e9*pi*time + v(p8)) + v(k16)*sin(32e9*pi*time + v(p16))
+Bcmn   rfn    0      I = v(k8)*sin(16e9*pi*time + v(p8)) + v(k16)*sin(32e9*pi*time + v(p16))
+
+* temperature, read by the control section to pick the corner
+Btemp  tsense 0      V = temper
 Iac    rfp    rfn    dc 0 ac 1
 
 * ------------------------------------------------------------------------
@@ -128,6 +153,59 @@ Rla    vla    la     1k
 set noaskquit
 option noinit
 
+* ------------------------------------------------------------------------
+* Corner figures
+* ------------------------------------------------------------------------
+
+* The quads' common-mode drain current (peak mA, degrees) comes from
+* benches/cm_drain.sp, the whole circuit with the LO switching, baseband
+* idle at the top bench's offsets and codes fixed at I -4, Q +16, run at
+* each corner with the sign-off's corner models (schematic):
+*
+*   corner     8 GHz            16 GHz
+*   tt         0.816 mA  -115.1   0.807 mA   129.3
+*   ss_cold    0.794 mA  -116.9   0.758 mA   125.8
+*   ss_hot     0.820 mA  -124.3   0.705 mA   119.0
+*   ff_hot     0.832 mA  -115.0   0.839 mA   131.3
+*
+* The modulator's own output noise at 2 GHz (pA/sqrt(Hz), differential,
+* referred to the tap) comes from benches/detector_mixnoise.sp, the
+* mixcore at idle with its LO held at the rails, against the same network:
+* tt 18.5, ss_cold 17.0, ss_hot 19.0, ff_hot 19.8.
+* It is a fixed figure because the mixcore in this deck's noise run would
+* also sit in its transient. Any other supply and temperature take the tt
+* figures.
+op
+let temp_c = v(tsense)
+let vdd_v  = v(vdd)
+set a8   = 0.816
+set ph8  = -115.1
+set a16  = 0.807
+set ph16 = 129.3
+set imix = 18.5
+if vdd_v < 1.7
+  if temp_c < 0
+    set a8   = 0.794
+    set ph8  = -116.9
+    set a16  = 0.758
+    set ph16 = 125.8
+    set imix = 17.0
+  else
+    set a8   = 0.820
+    set ph8  = -124.3
+    set a16  = 0.705
+    set ph16 = 119.0
+    set imix = 19.0
+  end
+end
+if vdd_v > 1.9
+  set a8   = 0.832
+  set ph8  = -115.0
+  set a16  = 0.839
+  set ph16 = 131.3
+  set imix = 19.8
+end
+
 * tap noise referred to the 2 GHz drive, path on
 noise v(ap,an) Iac lin 1 2e9 2e9
 
@@ -141,11 +219,15 @@ meas ac m_fres when zph=0
 meas ac m_z find zm at=2e9
 let tank_ghz = m_fres/1e9
 let z_ohm    = m_z
-let m_inz    = mag(noise1.inoise_spectrum)
+let m_inz    = sqrt(mag(noise1.inoise_spectrum)^2 + ($imix*1e-12)^2)
 let noise_nv = m_inz*m_z*1e9
 print tank_ghz z_ohm noise_nv
 alter vzinv dc = 1/m_z
 alter vnzk dc = m_inz*m_z/sqrt(2e-9)
+alter vk8  dc = $a8*1e-3
+alter vp8  dc = $ph8*pi/180
+alter vk16 dc = $a16*1e-3
+alter vp16 dc = $ph16*pi/180
 
 * power-up, wait and two decisions
 save vdd ha hb cmp rfp rfn ap an i(vamp) i(vdet) i(vcmp)

@@ -1,4 +1,4 @@
-* GUSTIQ offset study: carrier of a baseband offset, idle and full scale
+* GUSTIQ offset study: carrier of baseband offsets, idle and full scale
 * ------------------------------------------------------------------------
 * offset_gain.sp   offset carrier at idle and at full scale
 * ------------------------------------------------------------------------
@@ -10,8 +10,12 @@
 .param fbb      = 10e6
 .param vcm      = 1.15
 .param amp      = 0
-.param offi     = 26m
-.param codebit2 = 0
+.param stepi    = 0
+.param stepq    = 0
+
+* offsets of the top bench, about +6 LSB on I and -18 LSB on Q
+.param offi     = 7.3m
+.param offq     = -22m
 
 * ------------------------------------------------------------------------
 * Modulator, coil and next stage
@@ -37,8 +41,8 @@ Rref   iref 0 10Meg
 * I is a cosine and Q a negative sine, so the wanted sideband is LO + fbb
 Vbip   sip 0 sin({vcm + offi/2} {amp}  {fbb} 0 0 90)
 Vbin   sin 0 sin({vcm - offi/2} {-amp} {fbb} 0 0 90)
-Vbqp   sqp 0 sin({vcm} {-amp} {fbb} 0 0 0)
-Vbqn   sqn 0 sin({vcm} {amp}  {fbb} 0 0 0)
+Vbqp   sqp 0 sin({vcm + offq/2} {-amp} {fbb} 0 0 0)
+Vbqn   sqn 0 sin({vcm - offq/2} {amp}  {fbb} 0 0 0)
 Rbip   sip bbip 100
 Rbin   sin bbin 100
 Rbqp   sqp bbqp 100
@@ -57,10 +61,11 @@ Rlqp   xlqp loqp 50
 Rlqn   xlqn loqn 50
 
 * ------------------------------------------------------------------------
-* Logic inputs, detector path off, I code 0 or +4
+* Logic inputs, detector path off, codes 0 or +4
 * ------------------------------------------------------------------------
 Vlow   low 0 0
-Vci2   ci2_s 0 {vdd * codebit2}
+Vci2   ci2_s 0 {vdd * stepi}
+Vcq2   cq2_s 0 {vdd * stepq}
 Rci0   ci0 low 1k
 Rci1   ci1 low 1k
 Rci2   ci2 ci2_s 1k
@@ -69,7 +74,7 @@ Rci4   ci4 low 1k
 Rci5   ci5 low 1k
 Rcq0   cq0 low 1k
 Rcq1   cq1 low 1k
-Rcq2   cq2 low 1k
+Rcq2   cq2 cq2_s 1k
 Rcq3   cq3 low 1k
 Rcq4   cq4 low 1k
 Rcq5   cq5 low 1k
@@ -79,31 +84,42 @@ Rsb    samp_b low 1k
 Raz    az low 1k
 Rlat   latch low 1k
 
+.options klu
+
 .control
 save v(rfp) v(rfn)
 
-* offset alone, at idle
-tran 5p 300n 100n 5p
+* offsets alone, at idle
+tran 5p 30n 20n 5p
 linearize v(rfp) v(rfn)
 let vout = v(rfp) - v(rfn)
 wrdata offset_idle.txt vout
 
-* offset with the full-scale tone
-alterparam amp = 0.2
+* 4 LSB of I code at idle, for the carrier of one LSB on each axis
+alterparam stepi = 1
 reset
-tran 5p 300n 100n 5p
-linearize v(rfp) v(rfn)
-let vout = v(rfp) - v(rfn)
-wrdata offset_full.txt vout
-
-* offset at idle with 4 LSB of I code, for the carrier of one LSB
-alterparam amp = 0
-alterparam codebit2 = 1
-reset
-tran 5p 300n 100n 5p
+tran 5p 30n 20n 5p
 linearize v(rfp) v(rfn)
 let vout = v(rfp) - v(rfn)
 wrdata offset_step.txt vout
+
+* 4 LSB of Q code
+alterparam stepi = 0
+alterparam stepq = 1
+reset
+tran 5p 30n 20n 5p
+linearize v(rfp) v(rfn)
+let vout = v(rfp) - v(rfn)
+wrdata offset_step_q.txt vout
+
+* offsets with the full-scale tone, 20 ns to settle and one baseband period
+alterparam stepq = 0
+alterparam amp = 0.2
+reset
+tran 5p 120n 20n 5p
+linearize v(rfp) v(rfn)
+let vout = v(rfp) - v(rfn)
+wrdata offset_full.txt vout
 .endc
 
 .end

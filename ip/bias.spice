@@ -1,7 +1,8 @@
 * ------------------------------------------------------------------------
 * bias.spice   bias currents mirrored from iref
 * ------------------------------------------------------------------------
-* Every output sources 20 uA into a diode of the block that it feeds.
+* Every output sources 20 uA into a diode of the block that it feeds, except
+* the transconductor outputs, which source 60 uA from three units.
 * The detector path outputs pass only while det_en is high.
 
 .subckt bias vdd vss iref det_en ib_gmi ib_gmq ib_daci ib_dacq ib_casi ib_casq
@@ -13,10 +14,12 @@ XMref  iref iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=1
 + ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * mirror outputs, one device each so that each draws its own mismatch
-XMgi   ib_gmi  iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=1
-+ ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMgq   ib_gmq  iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=1
-+ ad=5.8 as=5.8 pd=40.58 ps=40.58
+* transconductors, three fingers of the unit for 60 uA
+XMgi   ib_gmi  iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=1 nf=3
++ ad=11.6 as=11.6 pd=81.16 ps=81.16
+XMgq   ib_gmq  iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=1 nf=3
++ ad=11.6 as=11.6 pd=81.16 ps=81.16
+* DACs, cascode bias, detector path
 XMdi   ib_daci iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=1
 + ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMdq   ib_dacq iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=1
@@ -38,7 +41,9 @@ XMinp  en_b det_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
 XMinn  en_b det_en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* series switches, wide for a small drop
+* Series switches, on with the gate at vss. Each passes its current as a
+* common-gate stage and drops a few hundred mV, which the mirror outputs
+* have room for.
 XSa    ib_amp en_b amp_m vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSd    ib_det en_b det_m vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1

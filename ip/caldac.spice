@@ -55,17 +55,33 @@ XC4     d4    ibc   s4    vss  sky130_fd_pr__nfet_01v8 w=8 l=0.25 nf=1
 * ------------------------------------------------------------------------
 * Steering
 * ------------------------------------------------------------------------
+* Each bit has its own switch to either output, so a zero magnitude leaves
+* both outputs on five off switches whatever the sign. A shared summing
+* node behind a sign switch would hang on one common source only and move
+* the carrier with the sign alone.
 
-* bit switches to the summing node, width for under 0.1 V drop
-XS0     sum   b0    d0    vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1
+* to outl, a positive code (sgn low)
+XL0     outl  l0    d0    vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XS1     sum   b1    d1    vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1
+XL1     outl  l1    d1    vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XS2     sum   b2    d2    vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1
+XL2     outl  l2    d2    vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XS3     sum   b3    d3    vss  sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1
+XL3     outl  l3    d3    vss  sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XS4     sum   b4    d4    vss  sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 nf=1
+XL4     outl  l4    d4    vss  sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 nf=1
++ ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+
+* to outr, a negative code
+XR0     outr  r0    d0    vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XR1     outr  r1    d1    vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XR2     outr  r2    d2    vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XR3     outr  r3    d3    vss  sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XR4     outr  r4    d4    vss  sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 nf=1
 + ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * dump switches to vdd, small since vdd leaves them ample headroom
@@ -80,38 +96,125 @@ XD3     vdd   b3n   d3    vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1
 XD4     vdd   b4n   d4    vss  sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* sign switches, sgn low sinks from outl (a positive code)
-* w=2 keeps each output near 5 fF at tt and still leaves the cascodes in
-* saturation down to 0.7 V at ss_cold.
-XSL     outl  sgnn  sum   vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSR     outr  sgn   sum   vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
+* ------------------------------------------------------------------------
+* Switch drivers, minimum size for static levels
+* ------------------------------------------------------------------------
+* l = b and not sgn, r = b and sgn, as NOR gates of the complements
 
-* complement inverters, minimum size for static levels
+* sign
+XIPs    sgnn  sgn   vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XINs    sgnn  sgn   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* bit 0
 XIP0    b0n   b0    vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XIN0    b0n   b0    vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLPa0   l0a   b0n   vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XLPb0   l0    sgn   l0a   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XLNa0   l0    b0n   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLNb0   l0    sgn   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRPa0   r0a   b0n   vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XRPb0   r0    sgnn  r0a   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XRNa0   r0    b0n   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRNb0   r0    sgnn  vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* bit 1
 XIP1    b1n   b1    vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XIN1    b1n   b1    vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLPa1   l1a   b1n   vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XLPb1   l1    sgn   l1a   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XLNa1   l1    b1n   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLNb1   l1    sgn   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRPa1   r1a   b1n   vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XRPb1   r1    sgnn  r1a   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XRNa1   r1    b1n   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRNb1   r1    sgnn  vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* bit 2
 XIP2    b2n   b2    vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XIN2    b2n   b2    vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLPa2   l2a   b2n   vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XLPb2   l2    sgn   l2a   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XLNa2   l2    b2n   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLNb2   l2    sgn   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRPa2   r2a   b2n   vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XRPb2   r2    sgnn  r2a   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XRNa2   r2    b2n   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRNb2   r2    sgnn  vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* bit 3
 XIP3    b3n   b3    vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XIN3    b3n   b3    vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLPa3   l3a   b3n   vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XLPb3   l3    sgn   l3a   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XLNa3   l3    b3n   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLNb3   l3    sgn   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRPa3   r3a   b3n   vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XRPb3   r3    sgnn  r3a   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XRNa3   r3    b3n   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRNb3   r3    sgnn  vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* bit 4
 XIP4    b4n   b4    vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XIN4    b4n   b4    vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIPs    sgnn  sgn   vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
+XLPa4   l4a   b4n   vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XINs    sgnn  sgn   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
+XLPb4   l4    sgn   l4a   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XLNa4   l4    b4n   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLNb4   l4    sgn   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRPa4   r4a   b4n   vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XRPb4   r4    sgnn  r4a   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XRNa4   r4    b4n   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRNb4   r4    sgnn  vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends caldac

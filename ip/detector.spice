@@ -8,15 +8,30 @@
 * Bias
 * ------------------------------------------------------------------------
 
-* gate bias of both pairs, 20 uA; a pair device is 3.5 times as wide and
-* carries about 54 uA at its lower drain voltage
+* enable from ib, as in the rfamp
+XMi    ib   ib   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 m=4 mult=4
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMe    off  ib   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 m=2 mult=2
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMpu   off  vss  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMps   sw   off  vdd  vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMoff  gb   off  vss  vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Gate bias of both pairs, about 20 uA at tt, set by vdd - Vcg across
+* poly of the load's kind, so that the load drop no longer follows the
+* resistor corner. A pair device is 3.5 times as wide and carries about
+* 54 uA at its lower drain voltage.
+XRm    sw   cg   vss  sky130_fd_pr__res_high_po_1p41 l=153
 XMb    gb   gb   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCb    gb   vss  sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 
-* cascode gate 0.3 V above the pair gates
-XRc    ib   gb   vss  sky130_fd_pr__res_high_po_1p41 l=63.87
-XCc    ib   vss  sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+* cascode gate 0.27 to 0.41 V above the pair gates
+XRc    cg   gb   vss  sky130_fd_pr__res_high_po_1p41 l=63.87
+XCc    cg   vss  sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 
 * ------------------------------------------------------------------------
 * Gate bias refresh
@@ -73,13 +88,13 @@ XMn    sd   gn   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 nf=1
 
 * Without the cascode the output conductance of the short pair, working
 * into the load, halves the detected change.
-XMc    det  ib   sd   vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=1
+XMc    det  cg   sd   vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=1
 + ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* 8 kohm, 0.85 V drop, which keeps det below the comparator's input
-* ceiling; with a hold capacitor switched on, det and dum settle together
-* with 8.8 ns
-XRd    vdd  det  vss  sky130_fd_pr__res_high_po_1p41 l=33.50
+* 8.7 kohm at tt. The drop follows vdd, from about 0.8 V at ss_cold,
+* which keeps det below the comparator's input ceiling, to about 1.4 V at
+* ff_hot, which leaves the cascode about 0.2 V.
+XRd    vdd  det  vss  sky130_fd_pr__res_high_po_1p41 l=36.5
 XCd    det  vdd  sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 
 * ------------------------------------------------------------------------
@@ -94,9 +109,9 @@ XMdp   sdd  gdp  vss  vss  sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 nf=1
 + ad=4.06 as=4.06 pd=28.58 ps=28.58
 XMdn   sdd  gdn  vss  vss  sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 nf=1
 + ad=4.06 as=4.06 pd=28.58 ps=28.58
-XMdc   dum  ib   sdd  vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=1
+XMdc   dum  cg   sdd  vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=1
 + ad=5.8 as=5.8 pd=40.58 ps=40.58
-XRdd   vdd  dum  vss  sky130_fd_pr__res_high_po_1p41 l=33.50
+XRdd   vdd  dum  vss  sky130_fd_pr__res_high_po_1p41 l=36.5
 XCdd   dum  vdd  sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 
 * ------------------------------------------------------------------------

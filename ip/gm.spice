@@ -7,33 +7,36 @@
 * ------------------------------------------------------------------------
 * Tail mirror
 * ------------------------------------------------------------------------
-* 20 uA from the bias block sets 1.2 mA in each tail (ratio 60).
+* About 64 uA from the bias block sets 1.2 mA in each tail at tt.
 * L = 0.5 keeps the tails matched, since a tail mismatch is carrier leakage.
 
-* diode, 1/60 of one tail
-XMd    ib    ib  vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 nf=1
-+ ad=0.725 as=0.725 pd=5.58 ps=5.58
+* diode, one finger in the tails' width bin (7 um and up), width set at tt
+XMd    ib    ib  vss vss sky130_fd_pr__nfet_01v8 w=18.9 l=0.5 nf=1
++ ad=5.481 as=5.481 pd=38.38 ps=38.38
 
-* tails, 8 fingers of 18.75 um, Vdsat near 0.18 V for headroom
-XMtp   srcp  ib  vss vss sky130_fd_pr__nfet_01v8 w=150 l=0.5 nf=8
-+ ad=21.75 as=27.19 pd=152.3 ps=190.4
-XMtn   srcn  ib  vss vss sky130_fd_pr__nfet_01v8 w=150 l=0.5 nf=8
-+ ad=21.75 as=27.19 pd=152.3 ps=190.4
+* tails, 20 fingers of 18.75 um for a low Vdsat, which keeps 50 mV of margin
+* through the LO crossings at full scale
+XMtp   srcp  ib  vss vss sky130_fd_pr__nfet_01v8 w=375 l=0.5 nf=20
++ ad=54.38 as=59.81 pd=380.8 ps=418.9
+XMtn   srcn  ib  vss vss sky130_fd_pr__nfet_01v8 w=375 l=0.5 nf=20
++ ad=54.38 as=59.81 pd=380.8 ps=418.9
 
 * ------------------------------------------------------------------------
 * Input pair
 * ------------------------------------------------------------------------
-* lvt, 60 um a side in 4 fingers: low Vgs lifts the sources off the tails
-XMip   outp  inp srcp vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=4
-+ ad=8.70 as=13.05 pd=61.2 ps=91.7
-XMin   outn  inn srcn vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=4
-+ ad=8.70 as=13.05 pd=61.2 ps=91.7
+* lvt, 45 um a side in 4 fingers, an even count for the common-centroid
+* array. A wider pair lifts the sources for the tails, but an offset's
+* carrier then moves more from idle to full scale.
+XMip   outp  inp srcp vss sky130_fd_pr__nfet_01v8_lvt w=45 l=0.15 nf=4
++ ad=6.525 as=9.788 pd=46.16 ps=69.24
+XMin   outn  inn srcn vss sky130_fd_pr__nfet_01v8_lvt w=45 l=0.15 nf=4
++ ad=6.525 as=9.788 pd=46.16 ps=69.24
 
 * ------------------------------------------------------------------------
 * Degeneration
 * ------------------------------------------------------------------------
-* About 440 ohm between the sources: with 2/gm near 230 ohm the pair gives
-* 1.2 mA peak differential for 0.4 V peak differential.
+* About 520 ohm between the sources with the contact heads, sized for 1.2 mA
+* peak differential from 0.4 V peak differential.
 
 XRdeg  srcp  srcn vss sky130_fd_pr__res_high_po w=2.85 l=3.3
 

@@ -29,9 +29,12 @@ Xdacq  vdd vss ibdacq ibcasq cq0 cq1 cq2 cq3 cq4 cq5 csqp csqn caldac
 * ------------------------------------------------------------------------
 * Tuning capacitor
 * ------------------------------------------------------------------------
-* Tunes the 6 nH coil to 2.0 GHz with the quads' drains, the detector
-* tap and the wire loads.
-XCtune rfp rfn sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* One capacitor a side to vss tunes the 6 nH coil to 2.0 GHz with the
+* quads' drains, the detector tap, the wire loads and the next stage. A
+* single capacitor across rfp and rfn would leave the quads' common mode at
+* 8 and 16 GHz on a high impedance, where it swamps the detector.
+XCtp   rfp  vss  sky130_fd_pr__cap_mim_m3_1 w=31.11 l=31.11
+XCtn   rfn  vss  sky130_fd_pr__cap_mim_m3_1 w=31.11 l=31.11
 
 * ------------------------------------------------------------------------
 * Detector path

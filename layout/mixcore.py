@@ -16,9 +16,9 @@ import klayout.db as db
 # one unit at the centre of its row.
 #            lvt    w (um)  l (um) nf
 MOS = {
-    "diode":  (False,  15.12, 0.5,   1),
-    "tail":   (False, 300.0,  0.5,  16),
-    "input":  (True,   60.0,  0.15,  4),
+    "diode":  (False,  18.9,  0.5,   1),
+    "tail":   (False, 375.0,  0.5,  20),
+    "input":  (True,   45.0,  0.15,  4),
     "switch": (True,   30.0,  0.15,  2),
 }
 RESISTOR = {"w": 2.85, "l": 3.3}       # um

@@ -7,7 +7,7 @@ CORNER  ?= tt
 BENCH   ?= tx
 PYTHON  ?= python3
 
-.PHONY: all setup main test test-python bench signoff ci study-offset study-headroom study-sign
+.PHONY: all setup main test test-python bench signoff ci study-offset study-headroom study-sign study-reltol crossed
 
 all: rtl
 
@@ -65,6 +65,14 @@ layout-plot: layout
 	$(PYTHON_EXE) layout/plot_mixcore.py build/layout/mixcore.gds doc/mixcore_layout.png
 
 # ------------------------------------------------------------------------
+# Crossed corners, recorded in doc/ and not part of sign-off
+# ------------------------------------------------------------------------
+CROSSED := ss_cold_low_rc,ff_hot_low_vdd,ff_cold,tt_high_rc,tt_low_rc
+
+crossed: rtl extract
+	signoff sim studies/crossed.toml dac detector tx --corner $(CROSSED) --samples 0 --out build/crossed
+
+# ------------------------------------------------------------------------
 # Studies, recorded in doc/ and not part of sign-off
 # ------------------------------------------------------------------------
 # Each study runs its deck at one corner in $(STUDY_ROOT)/NAME_CORNER, on
@@ -92,6 +100,12 @@ study-headroom:
 	grep -E '^[a-z_]+ = -?[0-9]' $(call STUDY_DIR,headroom)/ngspice.log > $(call STUDY_DIR,headroom)/figures.txt
 	grep -q '^tail_margin_mv = ' $(call STUDY_DIR,headroom)/figures.txt
 	cat $(call STUDY_DIR,headroom)/figures.txt
+
+# trimmed carrier at reltol 1e-3 against 1e-4, e.g. CORNER=ss_cold CORE=extracted
+study-reltol:
+	$(call study_deck,reltol,study_reltol.sp)
+	$(PYTHON) benches/spectrum.py $(call STUDY_DIR,reltol)/reltol_coarse.txt --prefix coarse_ | tee $(call STUDY_DIR,reltol)/figures.txt
+	$(PYTHON) benches/spectrum.py $(call STUDY_DIR,reltol)/reltol_fine.txt --prefix fine_ | tee -a $(call STUDY_DIR,reltol)/figures.txt
 
 # carrier of code +0 against -0 on each axis
 study-sign:

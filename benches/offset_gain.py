@@ -50,14 +50,6 @@ def resolve(vector, unit_i, unit_q):
     return along_i, along_q
 
 
-def carrier(path, lo_hz, window):
-    if abs(window * lo_hz - round(window * lo_hz)) > 1e-6:
-        raise spectrum.SpectrumError("window holds no whole number of LO periods")
-    times, values = spectrum.read_waveform(path)
-    times, values = spectrum.last_window(times, values, window)
-    return spectrum.tone_phasor(times, values, lo_hz)
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("folder")
@@ -71,8 +63,8 @@ def main(argv=None):
     windows = {"idle": args.idle_window, "step": args.idle_window,
                "step_q": args.idle_window, "full": args.periods / args.baseband}
     try:
-        carriers = {name: carrier(os.path.join(args.folder, f"offset_{name}.txt"),
-                                  args.lo, window)
+        carriers = {name: spectrum.file_phasor(
+                        os.path.join(args.folder, f"offset_{name}.txt"), args.lo, window)
                     for name, window in windows.items()}
         idle, full = carriers["idle"], carriers["full"]
         change, offset = offset_change_lsb(idle, full, carriers["step"])

@@ -23,26 +23,18 @@ def sign_change_lsb(zero, minus, step, step_lsb=STEP_LSB):
     return abs(minus - zero) / per_lsb, per_lsb
 
 
-def carrier(path, lo_hz, window):
-    times, values = spectrum.read_waveform(path)
-    times, values = spectrum.last_window(times, values, window)
-    return spectrum.tone_phasor(times, values, lo_hz)
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("folder")
     parser.add_argument("--lo", type=float, default=2.0e9)
     parser.add_argument("--window", type=float, default=10e-9)
     args = parser.parse_args(argv)
-    if abs(args.window * args.lo - round(args.window * args.lo)) > 1e-6:
-        print("sign_flip: window holds no whole number of LO periods", file=sys.stderr)
-        return 1
 
     names = ("zero", "i_minus", "i_step", "q_minus", "q_step")
     try:
         zero, i_minus, i_step, q_minus, q_step = (
-            carrier(os.path.join(args.folder, f"sign_{name}.txt"), args.lo, args.window)
+            spectrum.file_phasor(os.path.join(args.folder, f"sign_{name}.txt"),
+                                 args.lo, args.window)
             for name in names)
         i_change, i_lsb = sign_change_lsb(zero, i_minus, i_step)
         q_change, q_lsb = sign_change_lsb(zero, q_minus, q_step)

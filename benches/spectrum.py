@@ -82,6 +82,16 @@ def tone_phasor(times, values, frequency):
     return 2.0 * np.sum(values * phase) / len(values)
 
 
+def file_phasor(path, frequency, window):
+    """Phasor of one tone over the last `window` seconds of a waveform
+    file, a whole number of its periods."""
+    if abs(window * frequency - round(window * frequency)) > 1e-6:
+        raise SpectrumError("window holds no whole number of periods")
+    times, values = read_waveform(path)
+    times, values = last_window(times, values, window)
+    return tone_phasor(times, values, frequency)
+
+
 def tone_amplitude(times, values, frequency):
     return abs(tone_phasor(times, values, frequency))
 

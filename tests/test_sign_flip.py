@@ -56,3 +56,9 @@ def test_files(tmp_path, capsys):
 def test_missing_file_fails(tmp_path, capsys):
     write_tone(tmp_path / "sign_zero.txt", 1e-3)
     assert sign_flip.main([str(tmp_path)]) == 1
+
+
+def test_window_of_no_whole_period_fails(tmp_path):
+    for name in ("zero", "i_minus", "i_step", "q_minus", "q_step"):
+        write_tone(tmp_path / f"sign_{name}.txt", 1e-3)
+    assert sign_flip.main([str(tmp_path), "--window", "10.1e-9"]) == 1

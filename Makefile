@@ -19,7 +19,7 @@ include rtl/rtl.mk
 setup:
 	bash .ci/setup
 
-main: setup rtl
+main: setup rtl extract
 	signoff sim $(CONFIG) top --corner tt
 
 # ------------------------------------------------------------------------
@@ -34,10 +34,10 @@ test-python:
 # Benches and sign-off
 # ------------------------------------------------------------------------
 # one bench at one corner: make bench BENCH=dac CORNER=ss_hot
-bench: rtl
+bench: rtl extract
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff: rtl
+signoff: rtl extract
 	signoff run $(CONFIG)
 
 ci:

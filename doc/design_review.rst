@@ -13,8 +13,11 @@ The architecture plan was reviewed before any circuit was designed. The
 first table holds every finding of that review, with the failing case, its
 severity, the fix or the reason for none, the test or run that covers it,
 and where that figure stands now. A second review of the plan followed, and
-its cases that held are in the second table. Figures name the run that made
-them and come from the schematic unless marked otherwise.
+its cases that held are in the second table. The whole-circuit runs of the
+first cut gave the third, and the review of the first cut the fourth.
+Figures name the run that made them and come from the schematic unless
+marked otherwise. Runs named by revision were made on that revision in the
+project's working tree, one run a corner unless samples are given.
 
 .. list-table:: Findings of the review of the architecture plan
    :header-rows: 1
@@ -36,7 +39,11 @@ them and come from the schematic unless marked otherwise.
      - ``tx`` prints ``tail_margin_mv`` and ``input_margin_mv`` over a
        full-scale cycle; the offset study prints the change of the
        offset's carrier from idle to full scale.
-     - Open. CI run of revision 6cb3834 (schematic): tail margin 64 mV at tt, 18.6 mV at ss_cold and -0.9 mV at ss_hot; input margin -90 to -204 mV at every corner, because the input devices enter triode in the common-source dip at each LO crossing. The offset study (schematic, kit process corner with typical R and C) gives a 26 mV offset as 20.0 LSB at tt and 22.4 LSB at ss_cold, changing by 0.25 LSB and 0.11 LSB from idle to full scale.
+     - Tail met on the schematic: the headroom study (``make
+       study-headroom``) gives a smallest tail margin of 124 mV at tt,
+       75 mV at ss_cold, 62 mV at ss_hot and 193 mV at ff_hot with 20 tail
+       fingers. The input margin is replaced by the offset's
+       idle-to-full-scale change (V6).
    * - R2
      - Leakage beyond the clamp, a comparator offset or a stuck ``cmp`` leave
        the search at the clamp with no reversal, so ``cal_done`` never rises.
@@ -55,14 +62,22 @@ them and come from the schematic unless marked otherwise.
      - Decisions pipelined at 3 clocks, an 8-clock wait, its own
        ``minutes``, reltol 1e-4, the rate measured on a short slice first.
      - ``top`` at tt and ss_hot, with the run times recorded.
-     - Open. A 0.5 us slice with stand-ins for the DAC and detector path took 137 s (reltol 1e-4). With every block on transistors the rate was 2.1 s a ns at reltol 1e-4, and 0.56 s a ns after matched fingers were merged into multi-finger devices at reltol 1e-3. The four ``top`` runs then took 36 to 42 minutes each, inside their 90-minute limit but past the 25-minute target.
+     - Open. The four ``top`` runs of revision dff65aa on the extracted
+       core took 56 to 61 CPU-minutes each (0.95 CPU-seconds a simulated
+       ns with four runs in parallel), inside their 90-minute limit but
+       past the plan's 20-minute target. The first cut ran at 0.56 s a
+       ns; the blocks added since (per-bit DAC steering, degenerated rfamp
+       tails, resistor-set biases) cost the difference.
    * - R4
      - The CI budget left out the fault phase and underpriced the model runs.
      - blocker
      - Model runs held to 20 s, faults aimed at the cheapest row, the budget
        counts faults and the analog configuration.
      - A timed whole CI run with per-bench times, in the README.
-     - Recorded. The per-bench CPU times and the wall time of the CI run are in the README. The faults and the analog configuration are not built yet.
+     - Recorded. The per-bench times and the wall time of the CI run of
+       revision 10bf87c (58 minutes, with the extracted core, the analog
+       configuration and two faults) are in the README. The model's runs
+       and the last two faults are not built yet.
    * - R5
      - A detector path that only just resolves 2 dB at -50 dBm lets the
        residual reach -40.0 dBc at tt and -38.9 dBc at ss_hot.
@@ -71,7 +86,11 @@ them and come from the schematic unless marked otherwise.
        path designed to resolve 0.6 dB at -50 dBm.
      - ``detector`` prints ``margin_mv`` for every sample; a recorded run
        at tt gives the held difference for -50.0 against -50.6 dBm.
-     - Met on the detector bench (schematic, CI run of revision 6cb3834): correct = 2 in all 64 runs (4 corners, 16 samples); margin_mv from 2.2 mV (ff_hot) to 87 mV (ss_cold). The -50.0 against -50.6 dBm run is recorded in the README. In the whole circuit the path is saturated by the quads' common mode, which the bench does not inject yet (W1).
+     - Met on the detector bench with the quads' common mode (schematic,
+       16 samples a corner): correct = 2 in all 64 runs, smallest
+       ``margin_mv`` 2.97 mV at ff_hot (V2). With -50.0 against -50.6 dBm
+       at tt the held differences were 13.2 and 9.0 mV, one sizing step
+       before the final one. The function row is met at every corner.
    * - R6
      - With a fixed bias and DC-coupled stages the rfamp loses its gain at
        ss_hot and stage 1's offset compresses stage 3, so the held difference
@@ -80,7 +99,9 @@ them and come from the schematic unless marked otherwise.
      - Every rfamp stage ac-coupled, 26 dB or more at 2 GHz at ss_hot, the
        detector target set at ss_hot with mismatch.
      - ``detector`` at ss_hot with 16 samples.
-     - Met on the detector bench at ss_hot (schematic, CI run of revision 6cb3834): correct = 2 and margin_mv 14.2 to 26.0 mV over 16 samples, rfamp gain 32.2 to 33.2 dB at 2 GHz. The bench has no common mode yet (W1).
+     - Met on the detector bench at ss_hot with the common mode
+       (schematic, 16 samples): correct = 2, smallest ``margin_mv``
+       6.2 mV, rfamp gain 29.5 to 30.4 dB at 2 GHz.
    * - R7
      - The review took the sideband as 4/pi of the signal current times the
        load, 6 dB above the plan.
@@ -161,10 +182,148 @@ them and come from the schematic unless marked otherwise.
        at 8 and 16 GHz through the top level's network.
      - ``detector`` at every corner with 16 samples and the common-mode
        currents; ``top`` at every corner.
-     - Open, in the pending list. The cause was found with fixed-code
-       runs at ss_cold. A trial with the split capacitor and 150 or 75
-       ohm tail resistors fixed the decisions at ss_cold but put the rfamp
-       tails in triode at ss_hot, where the detector row then failed in
-       one sample of 16, so it was taken out. The note on the detector
-       swamped by the quads' common mode gives the runs.
+     - Fixed (V1). The tuning capacitor is split, the rfamp tails carry
+       100 ohm with their bias set by resistors of the loads' poly, and
+       the detector bench injects the common mode. The function row is
+       met at every corner on the extracted core.
 
+.. list-table:: Findings of the review of the first cut
+   :header-rows: 1
+   :widths: 5 28 8 25 17 17
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+     - status
+   * - V1
+     - The quads' common mode at 8 and 16 GHz reaches the detector tap
+       and saturates the square law in the whole circuit, while the
+       detector bench drove a purely differential carrier into a floating
+       load and passed (W1).
+     - blocker
+     - Tuning capacitor split into one a side to vss. Each rfamp pair
+       reaches its tail through 100 ohm, and the rfamp and detector bias
+       currents are set by resistors of their loads' poly. The detector
+       bench takes the top level's network and injects the quads'
+       common-mode drain currents at 8 and 16 GHz, measured at each corner
+       by a fixed-code whole-circuit run.
+     - ``detector`` at every corner with 16 samples and the common mode;
+       ``top`` at every corner.
+     - Met. The detector bench with the common mode decided both orders in
+       all 64 runs (schematic, 16 samples a corner). The whole circuit on
+       the extracted core (``top``, one run a corner, revision dff65aa)
+       gave 50.9 dB at tt, 47.1 dB at ss_cold, 52.0 dB at ss_hot and
+       51.2 dB at ff_hot, ``cal_fail`` 0, with codes within 0.7 LSB of
+       the fixed-code optimum of each corner.
+   * - V2
+     - The detector margin fell to 2.2 mV at ff_hot, under the 3 mV target
+       (three times the comparator's residual offset).
+     - major
+     - rfamp tail master and detector bias set by resistors of the loads'
+       poly, so the gain and the load drop no longer fall at the
+       low-resistance corner.
+     - ``detector`` at ff_hot, 16 samples, ``margin_mv``.
+     - Open. The detector bench with the common mode (schematic, 16
+       samples) gives 2.97 mV in sample 3 at ff_hot, where both decisions
+       of that sample are low; the smallest margin is 6.2 mV at ss_hot,
+       14.1 mV at tt and 21.8 mV at ss_cold. Two sizings were tried (2.81
+       and 2.97 mV in the same sample); the note on the detector margin at
+       ff_hot gives them.
+   * - V3
+     - The DAC's sign switches hung its inner capacitance on one common
+       source, so I code +0 against -0 moved the carrier by about 2.4 LSB.
+     - blocker
+     - Each bit has its own switch to each output, driven by NOR gates;
+       at magnitude zero every switch is off whatever the sign.
+     - Sign study (``make study-sign``) at tt and ss_cold.
+     - Met on the schematic: 0.007 LSB on each axis at tt and 0.006 LSB at
+       ss_cold against 0.25 LSB (1.99 LSB with the first-cut DAC).
+       On the extracted core the same study gives 0.003 LSB on each axis at
+       tt and ss_cold.
+   * - V4
+     - The dac bench held its outputs at 1.1 V, a voltage the common
+       sources never reach, and the MSB cascode kept 7 mV at ss_hot.
+     - major
+     - The dac bench holds the outputs at each corner's plateau (0.967 V
+       at tt, 0.733 V at ss_cold, 0.750 V at ss_hot, 1.211 V at ff_hot,
+       from the headroom study) and prints ``cascode_mv``.
+     - ``dac`` rows at the plateau, 16 samples at every corner.
+     - Met on the schematic: worst DNL 0.187 LSB (ss_cold), monotonic in
+       all 64 runs, smallest cascode margin 81 mV (ss_hot).
+   * - V5
+     - The tail mirror's diode sat in another width bin, so the tails
+       carried 1.40 mA, not 1.2 mA.
+     - major
+     - Diode of one 18.9 um finger in the tails' bin, ratio trimmed at tt.
+     - Headroom study at every corner; ``idd``.
+     - Met on the schematic: 1.196 mA a tail at tt.
+   * - V6
+     - The input devices cannot keep saturation through the LO crossings
+       with a rail-to-rail LO, so R1's input margin cannot hold.
+     - major
+     - The idle-to-full-scale change of an offset's carrier is held to
+       0.5 LSB an axis instead; the tails keep at least 50 mV.
+     - Offset study at every corner with the ``top`` offsets on both
+       axes; headroom study.
+     - Met on the schematic, at most 0.437 LSB (ss_hot, Q). Open on the
+       extracted core (offset study with ``CORE=extracted``): 0.65 LSB on
+       I at ss_cold, 0.50 LSB on Q at ss_hot, 0.26 and 0.27 LSB at tt and
+       ff_hot. The function row holds 47.1 dB at ss_cold all the same.
+       In the pending list.
+   * - V7
+     - ``tx`` saved device parameters of mixcore, which extraction
+       renumbers.
+     - major
+     - Headroom figures moved to a study on the schematic (``make
+       study-headroom``); ``tx`` reads node voltages and currents only.
+     - ``tx`` on the extracted core.
+     - Fixed. ``tx`` simulates the merged extraction of the drawn core.
+   * - V8
+     - CI would pass its 120 minutes once the model, agreement, extracted
+       core, analog configuration and faults are added.
+     - blocker
+     - Longest rows first in the lock; ``top`` on KLU (1.12 times as fast,
+       same output); ``tx`` on KLU with 20 ns of settling; the extracted
+       core simulated with its fingers merged, which keeps it as fast as
+       the schematic.
+     - A clean-clone CI run with per-bench CPU in the README.
+     - Met with little to spare. The clean-clone CI run of revision
+       10bf87c took 58 minutes, its longest ``top`` run 56 minutes. The
+       benches of the model, agreement, logic and flow still need room.
+   * - V9
+     - Simulation output under ``build/`` was committed.
+     - minor
+     - Removed from git.
+     - ``git ls-files build`` is empty.
+     - Fixed.
+   * - V10
+     - Comments gave numbers that the resized circuit no longer has.
+     - minor
+     - Comments of the resized blocks rewritten.
+     - Reading.
+     - Fixed for gm, bias, caldac, dac bench and rfamp. Two figures in the
+       detector's comments (the load drop of about 0.8 V at ss_cold and
+       1.4 V at ff_hot) are scaled from an earlier sizing, not measured.
+   * - V11
+     - ``top`` keeps reltol 1e-3 on one figure at tt, while the function
+       row is judged on a trimmed carrier.
+     - minor
+     - The same comparison at ss_cold on a trimmed carrier.
+     - Reltol study (``make study-reltol CORNER=ss_cold CORE=extracted``).
+     - Recorded. At ss_cold on the extracted core with codes I -5 and Q +16
+       (carrier near its trimmed level) the carrier was 61.91 dB below the
+       sideband at reltol 1e-3 and 61.69 dB at 1e-4, the image 58.89 and
+       58.75 dB, and the sideband agreed within 0.005 dB. reltol 1e-3 is
+       kept.
+   * - V12
+     - The detector bench's noise left out the modulator's own output
+       noise, about 3 dB.
+     - minor
+     - The injected noise adds the mixcore's output noise at idle with the
+       LO held, a fixed figure a corner from ``benches/detector_mixnoise.sp``
+       (18.5, 17.0, 19.0 and 19.8 pA per root hertz at tt, ss_cold, ss_hot
+       and ff_hot). It is an estimate from ``.noise``.
+     - ``detector`` noise.
+     - Fixed, as an estimate.

@@ -80,12 +80,14 @@ sample 9 still failed its first decision (-16.1 mV) and sample 6 kept
 only 2.9 mV. The detector row had been met, so the trial was taken out
 again; its whole-circuit runs were not made.
 
-## Still open
+## Resolution
 
-The rfamp tails have about 0.2 V at ss_hot, too little for a series
-resistor. The next attempts are to give the tails headroom (a lower gate
-bias for the pairs, at some cost in their drain margin) so that the tail
-resistor fits, or to make the square-law stage itself reject common mode
-(a dummy pair driven by the input common mode through small capacitors).
-Until then the detector bench injects no common mode, and the case stands
-in the pending list.
+The trial's direction was kept with two changes. The rfamp tails carry
+100 ohm, and the tail master and the detector's bias are set by resistors
+of their loads' own poly, so the gain and the load drop no longer fall at
+the low-resistance corner (the notes on the rfamp tail resistor in triode
+and the detector margin at ff_hot). The detector bench takes the top
+level's network and injects the quads' common-mode drain currents measured
+at each corner. Its row holds in all 64 runs, and the whole circuit on the
+extracted core met the function row at every corner (47.1 dB at ss_cold,
+top bench, one run a corner, revision dff65aa).

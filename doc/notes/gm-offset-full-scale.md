@@ -53,3 +53,21 @@ loads, gives:
 | ss_cold | 0.098 LSB | 0.190 LSB | 75 mV |
 | ss_hot | -0.155 LSB | 0.409 LSB | 62 mV |
 | ff_hot | 0.184 LSB | 0.287 LSB | 193 mV |
+
+## Extracted core
+
+The same study on the merged extraction of the drawn core (`make
+study-offset CORE=extracted`, revision dff65aa) gave a larger change at
+the cold and hot slow corners, where the extracted common sources carry
+about 75 fF of wiring each, against none in the schematic.
+
+| corner | I axis | Q axis |
+|---|---|---|
+| tt | 0.261 LSB | 0.220 LSB |
+| ss_cold | 0.653 LSB | 0.230 LSB |
+| ss_hot | 0.300 LSB | 0.496 LSB |
+| ff_hot | 0.012 LSB | 0.266 LSB |
+
+The I axis at ss_cold misses the 0.5 LSB target and stands in the pending
+list. The whole circuit still met its function row there with 47.1 dB.
+

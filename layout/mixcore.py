@@ -273,6 +273,20 @@ def centroid(devices, count):
     return half, half[::-1]
 
 
+def centroid_row(d, y, name, devices, source_nets, gate_nets):
+    """One row of a device kind in common centroid between two dummies.
+    devices: (gate, source, drain) of each device; returns the row's top."""
+    count, per, finger = split(name)
+    left, right = centroid(devices, count)
+    dummy = (None, [None] * (per + 1), finger)
+    units = [dummy]
+    units += [(gate, columns(per, source, drain, False), finger) for gate, source, drain in left]
+    units += [(gate, columns(per, source, drain, True), finger) for gate, source, drain in right]
+    units += [dummy]
+    lvt, _, length, _ = MOS[name]
+    return mos_row(d, y + ROW_GAP, units, length, lvt, source_nets, gate_nets)
+
+
 def columns(per, source, drain, mirrored):
     order = [source, drain, source][:per + 1]
     return order[::-1] if mirrored else order
@@ -423,35 +437,21 @@ def mixcore():
                     ["ibi", "ibq"])
 
     # input pairs
-    count, per, finger = split("input")
     pairs = [("bbip", "srcpi", "csip"), ("bbin", "srcni", "csin"),
              ("bbqp", "srcpq", "csqp"), ("bbqn", "srcnq", "csqn")]
-    left, right = centroid(pairs, count)
-    dummy = (None, [None] * (per + 1), finger)
-    units = [dummy]
-    units += [(gate, columns(per, source, drain, False), finger) for gate, source, drain in left]
-    units += [(gate, columns(per, source, drain, True), finger) for gate, source, drain in right]
-    units += [dummy]
-    y = mos_row(d, y + ROW_GAP, units, MOS["input"][2], MOS["input"][0],
-                ["vss", "csip", "csin", "vss", "csqp", "csqn", "vss",
-                 "srcpi", "srcni", "vss", "srcpq", "srcnq", "vss"],
-                ["bbip", "bbin", "bbqp", "bbqn"])
+    y = centroid_row(d, y, "input", pairs,
+                     ["vss", "csip", "csin", "vss", "csqp", "csqn", "vss",
+                      "srcpi", "srcni", "vss", "srcpq", "srcnq", "vss"],
+                     ["bbip", "bbin", "bbqp", "bbqn"])
 
     # switching quads, I and Q interleaved
-    count, per, finger = split("switch")
     switches = []
     for lop, lon, csp, csn in (("loip", "loin", "csip", "csin"), ("loqp", "loqn", "csqp", "csqn")):
         switches.append([(lop, csp, "rfp"), (lon, csp, "rfn"), (lop, csn, "rfn"), (lon, csn, "rfp")])
     interleaved = [unit for pair in zip(*switches) for unit in pair]
-    left, right = centroid(interleaved, count)
-    dummy = (None, [None] * (per + 1), finger)
-    units = [dummy]
-    units += [(gate, columns(per, source, drain, False), finger) for gate, source, drain in left]
-    units += [(gate, columns(per, source, drain, True), finger) for gate, source, drain in right]
-    units += [dummy]
-    mos_row(d, y + ROW_GAP, units, MOS["switch"][2], MOS["switch"][0],
-            ["vss", "csip", "csin", "vss", "csqp", "csqn", "vss", "rfp", "rfn", "vss"],
-            ["loip", "loin", "loqp", "loqn"])
+    centroid_row(d, y, "switch", interleaved,
+                 ["vss", "csip", "csin", "vss", "csqp", "csqn", "vss", "rfp", "rfn", "vss"],
+                 ["loip", "loin", "loqp", "loqn"])
 
     finish(d)
     return d

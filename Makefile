@@ -12,6 +12,9 @@ PYTHON  ?= python3
 all: rtl
 
 include rtl/rtl.mk
+-include model/model.mk
+-include flow/flow.mk
+include doc/plots.mk
 
 # ------------------------------------------------------------------------
 # Main job: power-up calibration and transmission at tt
@@ -19,7 +22,7 @@ include rtl/rtl.mk
 setup:
 	bash .ci/setup
 
-main: setup rtl extract
+main: setup rtl model extract
 	signoff sim $(CONFIG) top --corner tt
 
 # ------------------------------------------------------------------------
@@ -34,10 +37,10 @@ test-python:
 # Benches and sign-off
 # ------------------------------------------------------------------------
 # one bench at one corner: make bench BENCH=dac CORNER=ss_hot
-bench: rtl extract
+bench: rtl model extract
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff: rtl extract
+signoff: rtl model extract
 	signoff run $(CONFIG)
 
 ci:

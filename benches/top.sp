@@ -9,7 +9,11 @@
 * The default reltol of 1e-3 is kept. The tx bench at tt gave the same
 * carrier within 0.01 dB at 1e-4, which runs twice as long. KLU gave the
 * same output as Sparse to 1e-10 on a 100 ns slice at ss_cold and ran
-* 1.12 times as fast; a larger maximum step ran slower.
+* 1.12 times as fast.
+* ngspice cuts trtol from 7 to 1 wherever XSPICE devices are present,
+* which held the step near 4 ps. The sign-off configuration sets xtrtol to
+* 7, the value of every deck without the logic, and the maximum step is
+* 10 ps, which left the trimmed carrier of the reltol study within 0.3 dB.
 .options klu
 
 .param fbb   = 10e6
@@ -118,7 +122,7 @@ save v(rfp) v(rfn) v(done_o) v(fail_o) v(det_en_o)
 
 * calibrate, stopping when cal_done rises
 stop when v(done_o) > 0.9
-tran 5p 12u 0 5p
+tran 5p 12u 0 10p
 let tdone = time[length(time) - 1]
 let last  = length(time) - 1
 if v(done_o)[last] lt 0.9

@@ -82,8 +82,8 @@ Rlat   latch low 1k
 .control
 save v(rfp) v(rfn) i(vdd)
 
-* 20 ns to settle, then two baseband periods
-tran 5p 220n 20n 5p
+* 20 ns to settle, then one baseband period
+tran 5p 120n 20n 5p
 
 meas tran supply_a avg i(vdd)
 let supply = -1000 * supply_a

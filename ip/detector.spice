@@ -20,17 +20,23 @@ XMps   sw   off  vdd  vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1
 XMoff  gb   off  vss  vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Gate bias of both pairs, about 20 uA at tt, set by vdd - Vcg across
+* Gate bias of both pairs, about 45 uA at tt, set by vdd - Vcg across
 * poly of the load's kind, so that the load drop no longer follows the
-* resistor corner. A pair device is 3.5 times as wide and carries about
-* 54 uA at its lower drain voltage.
-XRm    sw   cg   vss  sky130_fd_pr__res_high_po_1p41 l=153
+* resistor corner. Each pair device is 3.5 times as wide as one diode and
+* carries about 60 uA at its lower drain voltage. The diode's threshold
+* mismatch against the pairs set most of the spread in the detector's
+* gain, so it is two separate 4 um devices that average their draws, each
+* in the bin and at the current density of the single diode before.
+XRm    sw   cg   vss  sky130_fd_pr__res_high_po_1p41 l=76.5
 XMb    gb   gb   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMb2   gb   gb   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCb    gb   vss  sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 
-* cascode gate 0.27 to 0.41 V above the pair gates
-XRc    cg   gb   vss  sky130_fd_pr__res_high_po_1p41 l=63.87
+* cascode gate 0.27 to 0.41 V above the pair gates, at twice the current
+* of the single diode
+XRc    cg   gb   vss  sky130_fd_pr__res_high_po_1p41 l=31.94
 XCc    cg   vss  sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 
 * ------------------------------------------------------------------------

@@ -21,6 +21,14 @@ logic-synth:
 	TMPDIR=/tmp yosys -q -l $(RTL_BUILD)/gustiq_cal_synth.log \
 	  -p 'read_slang rtl/gustiq_cal.sv; synth -top gustiq_cal; select -assert-none t:$$dlatch t:$$_DLATCH*; stat'
 
-# search cases and reset test
+# search cases around the envelope model and the reset test, as the
+# logic bench runs them in sign-off
+LOGIC_BUILD = build/logic
+
 test-logic: logic-synth
-	python3 tests/logic/run_logic.py
+	rm -rf $(LOGIC_BUILD)
+	mkdir -p $(LOGIC_BUILD)
+	SIGNOFF_DIR=$(LOGIC_BUILD) python3 benches/logic.py > $(LOGIC_BUILD)/figures.txt
+	cat $(LOGIC_BUILD)/figures.txt
+	grep -qx 'failures = 0' $(LOGIC_BUILD)/figures.txt
+	grep -qx 'reset_unknowns = 0' $(LOGIC_BUILD)/figures.txt

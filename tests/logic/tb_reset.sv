@@ -44,9 +44,9 @@ module tb_reset;
     end
   endtask
 
-  // check four times a clock for a number of clocks
+  // check at the quarter points of each clock, away from its edges
   task automatic watch(input int clocks, input bit in_reset);
-    repeat (clocks) begin
+    repeat (2 * clocks) begin
       #(PERIOD / 4) check(in_reset);
       #(PERIOD / 4);
     end

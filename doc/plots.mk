@@ -1,0 +1,23 @@
+# ------------------------------------------------------------------------
+# plots.mk   datasheet plots from named runs
+# ------------------------------------------------------------------------
+
+PLOT_SPEC  ?= build/signoff/gustiq/spec
+PLOT_MODEL ?= $(PLOT_SPEC)/model/tt_sample_1
+PLOT_GDS   ?= build/layout/mixcore.gds
+
+.PHONY: plots plots-transistor products
+
+# every plot of the datasheet, e.g. make plots PLOT_SPEC=path/to/spec
+plots: layout
+	PYTHON_EXE=$(PYTHON_EXE) $(PYTHON) doc/plots.py all --spec $(PLOT_SPEC) --model $(PLOT_MODEL) --gds $(PLOT_GDS)
+
+# the plots of transistor runs and the layout, which need no model run
+plots-transistor: layout
+	$(PYTHON) doc/plots.py spectrum $(PLOT_SPEC)/tx/tt
+	$(PYTHON) doc/plots.py dac $(sort $(wildcard $(PLOT_SPEC)/dac/tt_sample_?)) $(sort $(wildcard $(PLOT_SPEC)/dac/tt_sample_??))
+	PYTHON_EXE=$(PYTHON_EXE) $(PYTHON) doc/plots.py layout $(PLOT_GDS)
+
+# counter-intermodulation and 3 LO - fbb of the tx run at tt
+products:
+	$(PYTHON) doc/plots.py products $(PLOT_SPEC)/tx/tt

@@ -51,9 +51,32 @@ comparator's input ceiling (vdd - 0.75 V) and the one at ff_hot close to
 the cascode's floor. The detector draws 0.27 mA at tt (up to 0.35 mA over
 16 samples) and up to 0.46 mA at ff_hot.
 
-## Still open
+## Third sizing
 
-Sample 3 at ff_hot keeps 2.97 mV, short of 3 mV. Its two decisions are
-both low, so it lacks gain rather than carrying an offset. The detector's
-current mirror (a 4/0.15 diode into 14/0.15 pairs) sets most of the spread
-in the detector's current (0.36 to 0.46 mA at ff_hot).
+Sample 3 at ff_hot kept 2.97 mV, short of 3 mV, with both of its decisions
+low, so it lacked gain rather than carrying an offset. The detector's bias
+diode (one 4/0.15 device) against the 14/0.15 pair devices set most of the
+spread in the detector's current (0.36 to 0.46 mA at ff_hot).
+
+A single 8 um diode at twice the current, with the cascode resistor halved,
+raised the smallest margin at ff_hot to 3.37 mV but moved the operating
+point: the wider diode falls in another width bin, the pairs carried 50 uA
+against 60 uA at tt, and the quiet level of det rose to 1.04 V at ss_cold,
+above the comparator's input ceiling of about 0.87 V there (operating
+points of `benches/detector_rfamp.sp`).
+
+The diode is now two separate 4/0.15 devices in parallel, each at the
+current density of the single diode before, so their two mismatch draws
+average. The bias string carries twice the current (76.5 um of poly ahead
+of cg, 31.94 um between cg and gb), which keeps the cascode gate where it
+was. The operating points match the previous sizing within 3 % (pairs
+58 uA at tt, det at 0.79 V at tt, 0.86 V at ss_cold and 0.59 V at ff_hot),
+and the detector bench gave the smallest margins below (schematic,
+16 samples a corner, all 64 runs correct in both orders).
+
+| corner | smallest margin (mV) | previous sizing (mV) |
+|---|---|---|
+| tt | 21.07 | 14.1 |
+| ss_cold | 24.18 | 21.8 |
+| ss_hot | 5.96 | 6.2 |
+| ff_hot | 3.80 | 2.97 |

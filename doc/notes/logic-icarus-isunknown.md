@@ -10,4 +10,4 @@ Icarus 13 returns 1 for $isunknown of a concatenation of fully known signals. On
 
 ## Fix
 
-Both benches gather the outputs into one vector (the wrapper's dout, or an assigned vector in the reset bench) and call $isunknown on that. A version of gustiq_cal without the reset of cal_fail now gives reset_unknowns = 94, and the unchanged design gives 0.
+The reset test gathers the outputs into one assigned vector and calls $isunknown on that. In the Icarus reset test with two checks a clock, a version of gustiq_cal without the reset of cal_fail gives reset_unknowns = 186, and the unchanged design gives 0.

@@ -44,3 +44,33 @@ last 50 ns was compared with the Sparse run.
 
 The bench now selects KLU and keeps the 5 ps maximum step. A larger step
 was slower, because more steps were rejected at the LO edges.
+
+## Truncation tolerance with the logic in the deck
+
+ngspice cuts trtol from its default of 7 to 1 in any deck that holds
+XSPICE devices, and the whole-circuit deck holds the logic's bridges and
+d_cosim. Every other deck of the project keeps 7. Runs of the first 20 ns
+of the `top` deck at tt (extracted core, one thread, one-off copies of the
+deck) gave:
+
+| trtol and maximum step | accepted and rejected steps | CPU seconds |
+|---|---|---|
+| 1 (ngspice's cut), 5 ps | 5297, 481 | 25.0 |
+| 7 (`set xtrtol=7`), 5 ps | 4968, 0 | 23.1 |
+| 7, 10 ps | 3050, 321 | 15.2 |
+| 7, 20 ps | 2418, 394 | 13.9 |
+
+The reltol study's trimmed carrier at ss_cold (extracted core, codes I -5,
+Q +16, a deck without the logic, so trtol 7) was 61.91 dB below the
+sideband with a 5 ps maximum step, 61.61 dB with 10 ps and 70.61 dB with
+20 ps, so 20 ps is too coarse for the trimmed carrier. The sign-off
+configuration now sets `xtrtol` to 7 and the `top` deck's maximum step is
+10 ps. The whole run at tt then took 2539 s against 3372 s in the CI run
+of revision 10bf87c (both beside other runs on the same 8 cores) and gave
+the same codes (-4, +16) and settle (59 clocks), with the carrier
+50.74 dB below the sideband against 50.93 dB.
+
+The same run with `method=gear` took 2295 s and gave the same codes and
+settle, with the carrier 50.69 dB below the sideband and the sideband
+0.05 dB lower (-16.93 against -16.88 dBm). The gain was within what the
+machine's load moves between runs, so the trapezoidal rule is kept.

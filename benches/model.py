@@ -1,0 +1,439 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------
+# model.py   envelope model fit and calibration of one sample
+# ------------------------------------------------------------------------
+
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+
+from extract import (AXES, BITS, CLOCK_S, EXTRA_PARAMETERS, FULL_SCALE, LO_HZ, Code,  # noqa: E402
+                     ExtractError, Timeline, carrier, code_drive, code_segments, common_mode,
+                     common_mode_text, dac_vectors, dbm, drive_text, fit_threshold, fit_tracking_law,
+                     logic_codes, offset_mv, peak_from_dbm, read_wrdata, residual_dbc, settle_clocks,
+                     tone_vectors, window_phasor, write_params)
+
+# A 20 ps maximum step left the carrier of a code near the minimum
+# dependent on the codes before it, by up to 2 dB at ff_hot, where 10 ps
+# and 5 ps did not.
+OSDI          = os.path.join(ROOT, "build", "model", "gustiq.osdi")
+RTL           = [os.path.join(ROOT, "rtl", "gustiq_cal_cosim.sv"), os.path.join(ROOT, "rtl", "gustiq_cal.sv")]
+WINDOW_S      = 0.5e-9
+TMAX_S        = 10e-12
+ZERO_S        = 4e-9
+CODE_S        = 1.5e-9
+GAIN_S        = 1.5e-9
+GAIN_STEP     = 0.02
+TONE_STEPS    = 8
+TONE_S        = 2e-9
+TONE_WINDOW_S = 1e-9
+LAW_DBM       = (-54.0, -50.0, -46.0)
+LAW_ORDER     = (0, 2, 1, 0, 1, 2)
+LAW_START_S   = 30e-9
+LAW_STEP_S    = 8e-9
+LAW_FIT_S     = 30.5e-9
+LAW_TAUS      = np.geomspace(0.5e-9, 60e-9, 81)
+CMP_TMAX_S    = 5e-9
+CMP_PROBES    = (-1e-3, -0.4e-3, 0.0, 0.4e-3, 1e-3)
+CMP_PASSES    = ((3e-3, CMP_PROBES), (-3e-3, CMP_PROBES))
+HOLD_TAU      = 1e-9
+
+DETECTOR_BENCH = os.path.join(ROOT, "benches", "detector.sp")
+
+RF_VECTORS  = ["v(rfp)", "v(rfn)", "i(vsp)", "i(vsn)"]
+LAW_VECTORS = ["v(rfp)", "v(rfn)", "v(hold_a)", "v(hold_b)"]
+
+
+class Bench:
+    """One run folder, its decks and the CPU that its simulations take."""
+
+    def __init__(self, directory, header, netlist, vdd, corner=None):
+        self.directory = directory
+        self.header = header
+        self.netlist = netlist
+        self.vdd = vdd
+        self.corner = corner
+        self.cpu = {}
+
+    def simulate(self, template, name, fields, drive=None, stops=False, includes=None):
+        with open(os.path.join(ROOT, "benches", template)) as handle:
+            deck = handle.read()
+        fields = dict(fields, HEADER=self.header, NETLIST=self.netlist, ROOT=ROOT)
+        for key, value in fields.items():
+            deck = deck.replace(f"@{key}@", str(value))
+        if re.search(r"@[A-Z]+@", deck):
+            raise ExtractError(f"{template}: a field is left unfilled")
+        folder = os.path.join(self.directory, name)
+        os.makedirs(folder, exist_ok=True)
+        with open(os.path.join(folder, "run.sp"), "w") as handle:
+            handle.write(deck)
+        files = dict(includes or {})
+        if drive is not None:
+            files["drive.spice"] = drive
+        for file_name, text in files.items():
+            with open(os.path.join(folder, file_name), "w") as handle:
+                handle.write(text)
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        with open(os.path.join(folder, "run.log"), "w") as log:
+            result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                    stderr=subprocess.STDOUT)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.cpu[name] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+        with open(os.path.join(folder, "run.log")) as handle:
+            log_text = handle.read()
+        if result.returncode != 0:
+            raise ExtractError(f"{name}: ngspice exited with {result.returncode}, see {folder}/run.log")
+        for line in log_text.splitlines():
+            low = line.lower()
+            interrupted = "simulation interrupted" in low and not stops
+            if low.startswith("error") or interrupted or "timestep too small" in low:
+                raise ExtractError(f"{name}: {line.strip()}")
+        return folder, log_text
+
+
+# ------------------------------------------------------------------------
+# Drive
+# ------------------------------------------------------------------------
+
+def vector_state(vdd, offset_i, offset_q):
+    state = {"bi": offset_i, "bq": offset_q, "det_en_o": vdd}
+    state.update(code_drive("i", Code(0, 0), vdd))
+    state.update(code_drive("q", Code(0, 0), vdd))
+    return state
+
+
+def base_state(vdd, offset_i, offset_q):
+    """Every logic input of the whole circuit, with the detector path idle."""
+    state = vector_state(vdd, offset_i, offset_q)
+    state.update({"samp_a_o": 0.0, "samp_b_o": 0.0, "az_o": 0.0, "latch_o": 0.0})
+    return state
+
+
+def tone_phases():
+    return [2 * math.pi * k / TONE_STEPS for k in range(TONE_STEPS)]
+
+
+def vector_timeline(vdd, offset_i, offset_q):
+    """Codes of every bit at each sign on both axes, the offset gain and
+    static points of the full-scale tone around the circle."""
+    timeline = Timeline(vector_state(vdd, offset_i, offset_q))
+    timeline.add("zero", ZERO_S, WINDOW_S)
+    for axis in AXES:
+        for name, code in code_segments(axis):
+            timeline.add(name, CODE_S, WINDOW_S, **code_drive(axis, code, vdd))
+        timeline.add(f"{axis}_back", 0.5e-9, 0.0, **code_drive(axis, Code(0, 0), vdd))
+    timeline.add("zero_end", 1.5e-9, WINDOW_S)
+    timeline.add("gain_i", GAIN_S, WINDOW_S, bi=offset_i + GAIN_STEP)
+    timeline.add("gain_q", GAIN_S, WINDOW_S, bi=offset_i, bq=offset_q + GAIN_STEP)
+
+    # Eight points of 2 ns came within 0.06 LSB of the 10 MHz tone at tt
+    # and ss_cold.
+    for k, phase in enumerate(tone_phases()):
+        timeline.add(f"tone{k}", TONE_S, TONE_WINDOW_S,
+                     bi=offset_i + FULL_SCALE * math.cos(phase),
+                     bq=offset_q - FULL_SCALE * math.sin(phase))
+    return timeline
+
+
+def phasors(record, start, stop):
+    current = record["i(vsp)"] - record["i(vsn)"]
+    voltage = record["v(rfp)"] - record["v(rfn)"]
+    return (window_phasor(record["time"], current, LO_HZ, start, stop),
+            window_phasor(record["time"], voltage, LO_HZ, start, stop))
+
+
+# ------------------------------------------------------------------------
+# Extraction
+# ------------------------------------------------------------------------
+
+def extract_vectors(bench, offset_i, offset_q):
+    timeline = vector_timeline(bench.vdd, offset_i, offset_q)
+    folder, _ = bench.simulate("model_rf.sp", "vectors", {"TSTOP": f"{timeline.end():.6g}", "TMAX": TMAX_S},
+                               drive_text(timeline))
+    record = read_wrdata(os.path.join(folder, "rf_out.txt"), RF_VECTORS)
+
+    current = {}
+    drift = 0.0
+    for segment in timeline.segments:
+        if segment["window"] <= 0:
+            continue
+        start, stop = timeline.window(segment["name"])
+        current[segment["name"]], _ = phasors(record, start, stop)
+        earlier, _ = phasors(record, start - WINDOW_S, stop - WINDOW_S)
+        if segment["name"].startswith(("i+", "i-", "q+", "q-")):
+            drift = max(drift, abs(current[segment["name"]] - earlier))
+
+    start, stop = timeline.window("tone0")
+    tone_current, tone_voltage = phasors(record, start, stop)
+    impedance = tone_voltage / tone_current
+
+    params = dac_vectors(current, impedance)
+    leak = impedance * current["zero"]
+    params["leak_x"], params["leak_y"] = leak.real, leak.imag
+    for axis in AXES:
+        gain = impedance * (current[f"gain_{axis}"] - current["zero_end"]) / GAIN_STEP
+        params[f"gain_{axis}"] = abs(gain)
+        params[f"gain_{axis}_phase"] = math.atan2(gain.imag, gain.real)
+    points = [impedance * current[f"tone{k}"] for k in range(TONE_STEPS)]
+    full, sideband, image = tone_vectors(points, tone_phases())
+    if abs(image) > 0.3 * abs(sideband):
+        raise ExtractError("the image is not well below the sideband: tone sense is wrong")
+    params["fs_leak_x"], params["fs_leak_y"] = full.real, full.imag
+    params["sideband"] = abs(sideband)
+    params["image"] = abs(image)
+    params["impedance_ohm"] = abs(impedance)
+    params["impedance_phase"] = math.atan2(impedance.imag, impedance.real)
+
+    # change between the last two windows of each code, and the zero's drift
+    lsb = abs(complex(params["dac_i_pos_b0_x"], params["dac_i_pos_b0_y"]))
+    diagnostics = {
+        "code_settling_lsb": abs(impedance) * drift / lsb,
+        "zero_drift_lsb": abs(impedance * (current["zero_end"] - current["zero"])) / lsb,
+    }
+    return params, diagnostics
+
+
+def law_timeline(vdd, impedance):
+    """Carrier current that puts each law level across the load in turn,
+    with hold A tracking the detector."""
+    drive = [{"carrier": peak_from_dbm(level) / impedance} for level in LAW_DBM]
+
+    # The pair gates have no DC path while a sample is taken, so the run
+    # starts with both samples low and the gates refreshed.
+    timeline = Timeline({"carrier": 0.0, "det_en_o": vdd, "samp_a_o": 0.0, "samp_b_o": 0.0})
+    timeline.add("start", LAW_START_S, 0.0, **drive[1])
+    for k, level in enumerate(LAW_ORDER):
+        timeline.add(f"level{k}", LAW_STEP_S, WINDOW_S, samp_a_o=vdd, **drive[level])
+    return timeline
+
+
+def voltage_phasor(record, start, stop):
+    return window_phasor(record["time"], record["v(rfp)"] - record["v(rfn)"], LO_HZ, start, stop)
+
+
+def extract_law(bench, impedance):
+    timeline = law_timeline(bench.vdd, impedance)
+    common = common_mode_text(common_mode(DETECTOR_BENCH, bench.corner))
+    folder, _ = bench.simulate("model_law.sp", "law", {"TSTOP": f"{timeline.end():.6g}", "TMAX": TMAX_S},
+                               drive_text(timeline), includes={"common.spice": common})
+    record = read_wrdata(os.path.join(folder, "law_out.txt"), LAW_VECTORS)
+
+    # carrier power in each LO period against hold A at its end
+    period = 1.0 / LO_HZ
+    ends = np.arange(LAW_FIT_S + period, timeline.end() + 1e-15, period)
+    powers = [abs(voltage_phasor(record, end - period, end)) ** 2 for end in ends]
+    volts = np.interp(ends, record["time"], record["v(hold_a)"])
+    reference = peak_from_dbm(-50.0) ** 2
+    law, misfit = fit_tracking_law(ends, powers, volts, reference, LAW_TAUS)
+    law["hold_tau"] = HOLD_TAU
+
+    # the law at each level's first visit
+    rows = []
+    for level in range(len(LAW_DBM)):
+        start, stop = timeline.window(f"level{LAW_ORDER.index(level)}")
+        power = abs(voltage_phasor(record, start, stop)) ** 2
+        rows.append((dbm(math.sqrt(power)),
+                     law["det_zero"] + law["det_gain"] * power + law["det_gain2"] * power ** 2))
+    return law, sorted(rows), misfit
+
+
+def threshold_sequence():
+    """Held differences of the comparator run, with the passes that read
+    them: a settling decision, then each probe after a large difference of
+    its pass's sign, and that large difference read as well."""
+    sequence = [(0.0, None)]
+    for number, (before, probes) in enumerate(CMP_PASSES):
+        for probe in probes:
+            sequence += [(before, number), (probe, number)]
+    return sequence
+
+
+def extract_threshold(bench, law):
+    """Held difference at which the comparator flips, with az and latch
+    timed as gustiq_cal times them."""
+    power = peak_from_dbm(-50.0) ** 2
+    middle = law["det_zero"] + law["det_gain"] * power + law["det_gain2"] * power ** 2
+    high = bench.vdd
+    timeline = Timeline({"det_en_o": high, "az_o": 0.0, "latch_o": 0.0,
+                         "level_a": middle, "level_b": middle})
+    timeline.add("start", 20e-9)
+    reads = []
+    for k, (difference, number) in enumerate(threshold_sequence()):
+        # probe A only moves the select input, so its clock is shortened
+        timeline.add(f"a{k}", 20e-9, latch_o=0.0, level_a=middle + difference / 2)
+        timeline.add(f"b{k}", CLOCK_S, level_b=middle - difference / 2, az_o=high)
+        timeline.add(f"d{k}", CLOCK_S / 2, az_o=0.0)
+        segment = timeline.add(f"l{k}", CLOCK_S / 2, latch_o=high)
+        if number is not None:
+            reads.append((number, difference, segment["stop"] - 0.5e-9))
+    timeline.add("end", 5e-9, latch_o=0.0)
+
+    folder, _ = bench.simulate("model_cmp.sp", "comparator",
+                               {"TSTOP": f"{timeline.end():.6g}", "TMAX": CMP_TMAX_S}, drive_text(timeline))
+    record = read_wrdata(os.path.join(folder, "cmp_out.txt"), ["v(cmp)", "v(cin_a)", "v(cin_b)"])
+    passes = [([], []) for _ in CMP_PASSES]
+    for number, difference, read in reads:
+        level = float(np.interp(read, record["time"], record["v(cmp)"]))
+        if 0.1 * bench.vdd < level < 0.9 * bench.vdd:
+            raise ExtractError(f"comparator output {level:.3f} V undecided at {difference * 1e3:+.1f} mV")
+        passes[number][0].append(difference)
+        passes[number][1].append(int(level > bench.vdd / 2))
+    return threshold_from_passes(passes)
+
+
+def threshold_from_passes(passes):
+    """The comparator remembers the previous held difference by up to
+    0.5 mV, so each pass is fitted alone and the threshold is their mean."""
+    fits = [fit_threshold(differences, decisions) for differences, decisions in passes]
+    polarities = {polarity for _, polarity in fits}
+    if len(polarities) != 1:
+        raise ExtractError("the passes of the comparator run flip with opposite polarity")
+    threshold = float(np.mean([threshold for threshold, _ in fits]))
+    decisions = [list(zip(differences, decisions)) for differences, decisions in passes]
+    return ({"comparator_offset": threshold, "cmp_threshold": threshold,
+             "cmp_polarity": float(polarities.pop())},
+            {"pass_thresholds": [threshold for threshold, _ in fits], "decisions": decisions})
+
+
+def extract(bench, offset_i=0.0, offset_q=0.0):
+    params, diagnostics = extract_vectors(bench, offset_i, offset_q)
+    law, law_rows, misfit = extract_law(bench, params["impedance_ohm"])
+    diagnostics["law_misfit_v"] = misfit
+    params.update(law)
+    comparator, comparator_diagnostics = extract_threshold(bench, law)
+    params.update(comparator)
+    diagnostics.update(comparator_diagnostics)
+    return params, law_rows, diagnostics
+
+
+# ------------------------------------------------------------------------
+# Calibration against the model
+# ------------------------------------------------------------------------
+
+def model_card(params):
+    lines = [".model envelope gustiq_model"]
+    for name in sorted(params):
+        if name not in EXTRA_PARAMETERS:
+            lines.append(f"+ {name}={params[name]:.9g}")
+    return "\n".join(lines) + "\n"
+
+
+def compile_logic(directory):
+    image = os.path.join(directory, "gustiq_cal_cosim.vvp")
+    result = subprocess.run(["iverilog", "-g2012", "-Wall", "-s", "gustiq_cal_cosim", "-o", image] + RTL,
+                            capture_output=True, text=True)
+    if result.returncode != 0 or not os.path.isfile(image):
+        raise ExtractError(f"iverilog failed: {result.stderr.strip()}")
+    return image
+
+
+def calibrate(bench, params):
+    if not os.path.isfile(OSDI):
+        raise ExtractError(f"no {OSDI}: run make model")
+    image = compile_logic(bench.directory)
+    folder = os.path.join(bench.directory, "calibration")
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, "model_card.spice"), "w") as handle:
+        handle.write(model_card(params))
+    folder, log = bench.simulate("model_cal.sp", "calibration",
+                                 {"VDD": bench.vdd, "VVP": image, "OSDI": OSDI}, stops=True)
+    names = ["v(clk)", "v(done_o)", "v(fail_o)", "v(fs_x)", "v(fs_y)", "v(car_x)", "v(car_y)"]
+    names += [f"v(c{axis}{k}_o)" for axis in AXES for k in range(BITS + 1)]
+    record = read_wrdata(os.path.join(folder, "cal_out.txt"), names)
+
+    done = np.nonzero(record["v(done_o)"] > 0.5 * bench.vdd)[0]
+    if len(done) == 0:
+        raise ExtractError("cal_done never rose")
+    done_time = record["time"][done[0]]
+    settle = settle_clocks(done_time)
+    last = record["time"][-1]
+    (code_i, code_q), = logic_codes(record, bench.vdd, [last])
+    full = complex(record["v(fs_x)"][-1], record["v(fs_y)"][-1])
+    expected = carrier(params, code_i, code_q, full_scale=True)
+    if abs(full - expected) > 1e-3 * abs(expected) + 1e-8:
+        raise ExtractError(f"model output {full} differs from the fitted carrier {expected}")
+
+    clocks = [150e-9 + k * CLOCK_S for k in range(settle + 1)]
+    trajectory = [(k, i.value, q.value) for k, (i, q) in
+                  enumerate(logic_codes(record, bench.vdd, [t + CLOCK_S / 2 for t in clocks]))]
+    return {"code_i": code_i, "code_q": code_q, "settle": settle, "full": full,
+            "cal_fail": int(record["v(fail_o)"][-1] > 0.5 * bench.vdd), "trajectory": trajectory}
+
+
+# ------------------------------------------------------------------------
+# Command
+# ------------------------------------------------------------------------
+
+def environment():
+    needed = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
+    missing = [name for name in needed if not os.environ.get(name)]
+    if missing:
+        raise ExtractError("not set: " + ", ".join(missing))
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not os.path.isfile(os.environ[name]):
+            raise ExtractError(f"{name} names no file")
+    return Bench(os.path.abspath(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"],
+                 os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"]),
+                 os.environ["SIGNOFF_CORNER"])
+
+
+def write_outputs(bench, law_rows, result):
+    with open(os.path.join(bench.directory, "trajectory.txt"), "w") as handle:
+        handle.write("# clock code_i code_q, gustiq_cal against the envelope model\n")
+        for clock, code_i, code_q in result["trajectory"]:
+            handle.write(f"{clock} {code_i} {code_q}\n")
+    with open(os.path.join(bench.directory, "detector_law.txt"), "w") as handle:
+        handle.write("# carrier_dbm detector_v, hold capacitor voltage of the transistor detector\n")
+        for level, volts in law_rows:
+            handle.write(f"{level:.4f} {volts:.6f}\n")
+
+
+def main():
+    started = time.time()
+    bench = None
+    try:
+        bench = environment()
+        params, law_rows, diagnostics = extract(bench)
+        source = f"{os.environ['SIGNOFF_CORNER']} seed {os.environ.get('SIGNOFF_SEED', 'none')}"
+        write_params(os.path.join(bench.directory, "params.txt"), params,
+                     f"generated by benches/model.py from the block runs of {source}")
+        result = calibrate(bench, params)
+    except ExtractError as error:
+        print(f"model: {error}", file=sys.stderr)
+        if bench is not None:
+            print("cpu " + " ".join(f"{name} {seconds:.2f}" for name, seconds in bench.cpu.items()),
+                  file=sys.stderr)
+        return 1
+    write_outputs(bench, law_rows, result)
+
+    idle_before = complex(params["leak_x"], params["leak_y"])
+    idle_after = carrier(params, result["code_i"], result["code_q"])
+    print(f"residual_dbc = {residual_dbc(params['sideband'], result['full']):.3f}")
+    print(f"settle_clocks = {result['settle']}")
+    print(f"offset_before_mv = {offset_mv(params, idle_before):.4f}")
+    print(f"offset_after_mv = {offset_mv(params, idle_after):.4f}")
+    print(f"cal_fail = {result['cal_fail']}")
+    print(f"code_i = {result['code_i'].value}")
+    print(f"code_q = {result['code_q'].value}")
+    for name in sorted(params):
+        print(f"{name} = {params[name]:.6g}")
+    with open(os.path.join(bench.directory, "cpu.txt"), "w") as handle:
+        for name, seconds in bench.cpu.items():
+            handle.write(f"{name} {seconds:.2f}\n")
+        handle.write(f"wall {time.time() - started:.2f}\n")
+        for key, value in diagnostics.items():
+            handle.write(f"# {key} {value}\n")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

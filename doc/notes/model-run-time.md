@@ -1,0 +1,64 @@
+# Run time of the model bench
+
+## 1 Budget
+
+One run of the model bench simulates the blocks of one corner and one
+mismatch sample, fits the envelope model and runs gustiq_cal against it.
+The GUSTIQ architecture, section 7, allows 30 s of CPU a run, because the
+residual row runs 40 samples at four corners (160 runs) inside the CI's
+time.
+
+## 2 Decks
+
+Each deck holds only the blocks that its quantity depends on (see the note
+on the mismatch draw of the block runs for the order). The table below
+gives the simulated span of each.
+
+| part | deck holds | simulated |
+|---|---|---|
+| carrier vectors | bias, mixcore, both caldacs, tuning capacitors, coil, next stage, LO switching | 4 ns at zero, 22 codes of 1.5 ns, 2 returns of 0.5 ns, 1.5 ns at zero, 2 offset steps of 1.5 ns, 8 tone points of 2 ns (64.5 ns) |
+| detector law | bias, tuning capacitors, rfamp, detector, coil, next stage, injected carrier and common mode | 30 ns refresh, six levels of 8 ns (78 ns) |
+| comparator threshold | bias, comparator | one settling decision and two passes of 5 probes, each after a decision at +3 or -3 mV (21 decisions, 2.5 us) |
+| calibration | gustiq_cal in Icarus against the model | about 2.8 us |
+
+## 3 Measurement
+
+The table below compares two runs of benches/model.py at ss_cold sample 5
+(header and cells of the sign-off's run, extracted core), one thread a
+simulation. The earlier run used one deck with every block for both RF
+parts and for the comparator. Both ran beside other jobs on a shared
+machine, and the CPU of the same deck varied by up to 40 % with that load.
+
+| part | earlier decks, CPU s | present decks, CPU s |
+|---|---|---|
+| carrier vectors | 44.0 (86 ns) | 12.0 (64.5 ns) |
+| detector law | 23.2 (54 ns) | 5.0 (78 ns) |
+| comparator threshold | 10.3 (1.2 us, core at rest) | 5.1 (2.5 us) |
+| calibration | 0.3 | 0.4 |
+| whole run, CPU of the process | 78.8 | 23.7 |
+
+The vector run costs about 0.2 s of CPU per ns, because the extracted core
+switches and the step is held at 20 ps or less. Without the rfamp, the
+detector and the comparator its cost per ns fell by about 45 %, and the
+shorter codes and tone points took off another third. The law and
+comparator runs hold no core, so they cost little per ns. The comparator
+run takes a maximum step of 5 ns, which gave the same 20 decisions as 1 ns
+on two ss_hot samples in two thirds of the time. At about 24 s a run, the
+160 runs of the residual row take about 64 CPU-minutes.
+
+## 4 Where more time could be saved
+
+The vector and law runs could share one transient only if the law's deck
+held the core again. The vector run's 64.5 ns are the bulk of the run, and
+codes of 1.25 ns moved the MSB vectors by up to 0.34 LSB, so the codes are
+not shortened further.
+
+## Step of 10 ps
+
+The agreement bench showed that a 20 ps maximum step leaves a carrier near
+its minimum dependent on the codes before it (see the note on the model's
+agreement), so the vector and law runs now take 10 ps. One model run at
+ss_cold without mismatch (`signoff sim ... model --corner ss_cold
+--samples 0`, beside four agreement runs on the same machine) then took
+17.0 s for the vectors, 5.0 s for the law, 3.6 s for the comparator and
+0.4 s for the calibration, 26.2 s of wall time in all.

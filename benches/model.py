@@ -43,8 +43,9 @@ LAW_STEP_S    = 8e-9
 LAW_FIT_S     = 30.5e-9
 LAW_TAUS      = np.geomspace(0.5e-9, 60e-9, 81)
 CMP_TMAX_S    = 5e-9
-CMP_PROBES    = (-1e-3, -0.4e-3, 0.0, 0.4e-3, 1e-3)
-CMP_PASSES    = ((3e-3, CMP_PROBES), (-3e-3, CMP_PROBES))
+# Some samples' residual offset passed 1 mV, so the probes reach 4 mV.
+CMP_PROBES    = (-4e-3, -2e-3, -1e-3, -0.4e-3, 0.0, 0.4e-3, 1e-3, 2e-3, 4e-3)
+CMP_PASSES    = ((6e-3, CMP_PROBES), (-6e-3, CMP_PROBES))
 HOLD_TAU      = 1e-9
 
 DETECTOR_BENCH = os.path.join(ROOT, "benches", "detector.sp")
@@ -280,14 +281,27 @@ def extract_threshold(bench, law):
     folder, _ = bench.simulate("model_cmp.sp", "comparator",
                                {"TSTOP": f"{timeline.end():.6g}", "TMAX": CMP_TMAX_S}, drive_text(timeline))
     record = read_wrdata(os.path.join(folder, "cmp_out.txt"), ["v(cmp)", "v(cin_a)", "v(cin_b)"])
-    passes = [([], []) for _ in CMP_PASSES]
-    for number, difference, read in reads:
-        level = float(np.interp(read, record["time"], record["v(cmp)"]))
-        if 0.1 * bench.vdd < level < 0.9 * bench.vdd:
-            raise ExtractError(f"comparator output {level:.3f} V undecided at {difference * 1e3:+.1f} mV")
+    levels = [(number, difference, float(np.interp(read, record["time"], record["v(cmp)"])))
+              for number, difference, read in reads]
+    return threshold_from_passes(decided(levels, bench.vdd, len(CMP_PASSES)))
+
+
+def decided(levels, vdd, count):
+    """Decisions of each pass from the comparator's output levels. A probe
+    that lands on the threshold can leave the latch undecided at the read,
+    so one undecided probe a pass is left out of the fit; a second fails."""
+    passes = [([], []) for _ in range(count)]
+    undecided = [0] * count
+    for number, difference, level in levels:
+        if 0.1 * vdd < level < 0.9 * vdd:
+            undecided[number] += 1
+            if undecided[number] > 1:
+                raise ExtractError(f"comparator output {level:.3f} V undecided at {difference * 1e3:+.1f} mV, "
+                                   "the second in its pass")
+            continue
         passes[number][0].append(difference)
-        passes[number][1].append(int(level > bench.vdd / 2))
-    return threshold_from_passes(passes)
+        passes[number][1].append(int(level > vdd / 2))
+    return passes
 
 
 def threshold_from_passes(passes):

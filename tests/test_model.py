@@ -336,5 +336,16 @@ def test_threshold_sequence_precedes_each_probe_by_its_pass():
     assert len(probes) == 2 * 2 * len(model.CMP_PROBES)
     for (before, first), (probe, second) in zip(probes[0::2], probes[1::2]):
         assert first == second
-        assert before == (3e-3 if first == 0 else -3e-3)
+        assert before == model.CMP_PASSES[first][0]
         assert probe in model.CMP_PROBES
+    assert model.CMP_PASSES[0][0] > max(model.CMP_PROBES) > 0 > min(model.CMP_PROBES) > model.CMP_PASSES[1][0]
+
+
+def test_decisions_skip_one_undecided_probe_a_pass():
+    model = bench_module()
+    levels = [(0, 1e-3, 0.01), (0, 0.0, 0.8), (0, -1e-3, 1.6), (1, 1e-3, 0.0), (1, -1e-3, 1.62)]
+    passes = model.decided(levels, 1.62, 2)
+    assert passes[0] == ([1e-3, -1e-3], [0, 1])
+    assert passes[1] == ([1e-3, -1e-3], [0, 1])
+    with pytest.raises(ExtractError):
+        model.decided(levels + [(0, 2e-3, 0.9)], 1.62, 2)

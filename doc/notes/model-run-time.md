@@ -62,3 +62,14 @@ ss_cold without mismatch (`signoff sim ... model --corner ss_cold
 --samples 0`, beside four agreement runs on the same machine) then took
 17.0 s for the vectors, 5.0 s for the law, 3.6 s for the comparator and
 0.4 s for the calibration, 26.2 s of wall time in all.
+
+## Comparator probes
+
+In the CI run of revision 21e5c54, 10 of the 160 model runs stopped in the
+threshold fit: in nine, one pass gave the same decision at every probe of
+-1 to +1 mV, and in one a probe left the latch undecided at its read. The
+probes now reach 4 mV either side and follow a difference of 6 mV of
+their pass's sign, and one undecided probe a pass is left out of the fit.
+The ten samples, rerun alone from that CI run's headers, then fitted
+thresholds of -0.7 to +0.7 mV and residuals of 52.0 to 70.6 dBc. The
+comparator run costs about 2 s more.

@@ -14,19 +14,22 @@ leakage keeps its nominal offset from the idle one.
 
 ## 2 Result
 
-The run below is the one made after the parameters were last regenerated.
+The run below was made with the parameters regenerated after the block
+runs moved to a 10 ps maximum step and the comparator probes were widened
+(`make model-params`, then `make model-r5`, on revision f596918). The run
+on revision 21e5c54, before the probes were widened, gave the same
+figures.
 
 | figure | value |
 |---|---|
-| threshold at the row's edge | 8.54 mV |
+| threshold at the row's edge | 8.56 mV |
 | cases | 98 |
-| cases ending with cal_fail | 28 |
-| worst residual | 40.17 dBc (I +16.2, Q +23 LSB, threshold negative, codes 14 and 24) |
-| worst residual without cal_fail | 40.33 dBc (I +8.6, Q +8.6 LSB, codes 7 and 8) |
+| cases ending with cal_fail | 34 |
+| worst residual | 40.38 dBc (I +23, Q +8.6 LSB, threshold negative, codes 22 and 9, settle 62 clocks, cal_fail 0) |
 
-Every case holds the specification's 40 dB, by 0.17 dB at the worst. The
-parameters from the earlier block decks, which held every block, gave
-40.78 dBc at the same case. The logic sets cal_fail where an axis ends at
-the clamp or the run reaches its decision cap; the worst case with cal_fail
-ended at Q code 24, the clamp. Which of the two flagged the other 27 cases
-was not examined. The run takes about 1 minute (35 s of CPU).
+Every case holds the specification's 40 dB, by 0.38 dB at the worst, so
+the budget closes at the detector row's edge with little to spare. The
+parameters of the first block decks, which held every block and took a
+20 ps step, gave 40.78 dBc, and those of the smaller decks at 20 ps gave
+40.17 dBc. Which of the clamp and the decision cap flagged the cases with
+cal_fail was not examined. The run takes about 2 minutes of wall time.

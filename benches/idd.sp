@@ -86,8 +86,8 @@ Rlat   xlat latch  1k
 .control
 save i(vdd)
 
-* start-up, then two whole decision cycles of 150 ns
-tran 10p 500n 200n 10p
+* start-up, then one whole decision cycle of 150 ns
+tran 10p 350n 200n 10p
 meas tran supply_a avg i(vdd)
 let supply = -1000 * supply_a
 echo "supply_ma = $&supply"

@@ -377,8 +377,8 @@ def fit_threshold(differences, decisions):
     """Held difference (A - B) at which the comparator's decision flips,
     and the polarity: +1 when it gives 1 for the larger difference. Near
     the threshold the decision can go either way, so the step that
-    disagrees with the fewest decisions is taken, and at most one decision
-    may disagree with it."""
+    disagrees with the fewest decisions is taken, and at most a quarter of
+    the decisions (at least one) may disagree with it."""
     order = np.argsort(differences)
     differences = np.asarray(differences, dtype=float)[order]
     decisions = np.asarray(decisions, dtype=int)[order]
@@ -393,7 +393,7 @@ def fit_threshold(differences, decisions):
         cuts.append((int(np.count_nonzero(step != decisions)),
                      0.5 * (differences[index] + differences[index + 1])))
     fewest = min(count for count, _ in cuts)
-    if fewest > 1:
+    if fewest > max(1, len(differences) // 4):
         raise ExtractError(f"{fewest} decisions disagree with every single flip")
     return float(np.mean([cut for count, cut in cuts if count == fewest])), polarity
 

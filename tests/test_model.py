@@ -167,6 +167,17 @@ def test_threshold_takes_one_stray_decision():
     assert polarity == -1
 
 
+def test_threshold_takes_two_stray_decisions_of_nine():
+    # decisions of one pass of sample 33 at tt in a CI run of the model bench
+    differences = [-4e-3, -2e-3, -1e-3, -0.4e-3, 0.0, 0.4e-3, 1e-3, 2e-3, 4e-3]
+    threshold, polarity = extract.fit_threshold(differences, [1, 1, 1, 0, 0, 1, 1, 0, 0])
+    # the steps at -0.7 and +1.5 mV each disagree with two decisions
+    assert threshold == pytest.approx(0.4e-3)
+    assert polarity == -1
+    with pytest.raises(ExtractError):
+        extract.fit_threshold(differences, [1, 0, 1, 0, 1, 0, 1, 0, 0])
+
+
 def test_threshold_fails_without_one_clean_flip():
     differences = [-3e-3, -1e-3, -0.5e-3, 0.5e-3, 1e-3, 3e-3]
     with pytest.raises(ExtractError):

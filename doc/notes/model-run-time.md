@@ -73,3 +73,13 @@ their pass's sign, and one undecided probe a pass is left out of the fit.
 The ten samples, rerun alone from that CI run's headers, then fitted
 thresholds of -0.7 to +0.7 mV and residuals of 52.0 to 70.6 dBc. The
 comparator run costs about 2 s more.
+
+In the CI run of revision 22bf846, sample 33 at tt stopped again: one pass
+gave two stray decisions (at +0.4 and +1.0 mV, with the flip near
+-0.7 mV), past the one that the fit allowed. The fit now allows a quarter
+of a pass's decisions to disagree with its step, two of nine, and takes
+the mean of the steps that tie. The same sample's law run gave a quiet
+detector level 80 mV apart in two runs whose carrier drive differed in
+the sixth digit; the runs agree until the hold capacitor starts to track
+and part within 10 ns after it. The cause was not found, and the
+comparator's input level follows it.

@@ -70,8 +70,11 @@ threshold fit: in nine, one pass gave the same decision at every probe of
 -1 to +1 mV, and in one a probe left the latch undecided at its read. The
 probes now reach 4 mV either side and follow a difference of 6 mV of
 their pass's sign, and one undecided probe a pass is left out of the fit.
-The ten samples, rerun alone from that CI run's headers, then fitted
-thresholds of -0.7 to +0.7 mV and residuals of 52.0 to 70.6 dBc. The
+The ten samples, rerun alone from that CI run's headers but without the
+sign-off's ngspice settings (ngbehavior=hsa among them), then fitted
+thresholds of -0.7 to +0.7 mV and residuals of 52.0 to 70.6 dBc. Those
+reruns do not follow the CI run's path exactly, as the next paragraph
+shows. The
 comparator run costs about 2 s more.
 
 In the CI run of revision 22bf846, sample 33 at tt stopped again: one pass
@@ -82,4 +85,6 @@ the mean of the steps that tie. The same sample's law run gave a quiet
 detector level 80 mV apart in two runs whose carrier drive differed in
 the sixth digit; the runs agree until the hold capacitor starts to track
 and part within 10 ns after it. The cause was not found, and the
-comparator's input level follows it.
+comparator's input level follows it. Rerun with the sign-off's ngspice
+settings and the wider fit, the sample gave a threshold of -0.15 mV and a
+residual of 59.4 dBc.

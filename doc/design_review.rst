@@ -51,10 +51,14 @@ project's working tree, one run a corner unless samples are given.
      - A move that the clamp blocks counts as a reversal, a cap of 60
        decisions raises ``cal_done``, and ``cal_fail`` flags a code at the
        clamp or a run at the cap.
-     - Icarus search cases (``make test-logic``), each ending within 512
-       clocks with the expected ``cal_fail``, under a time-out of 1024
-       clocks.
-     - Met. The Icarus cases end within 68 clocks (interior) and 188 clocks (cap), each with the expected cal_fail, except two listed misses with a 1 LSB comparator offset, five times the budget's 0.2 LSB.
+     - ``logic`` bench around the envelope model through d_cosim, each
+       case ending within 512 clocks with the expected ``cal_fail``, under
+       a time-out of 600 clocks.
+     - Met. In the CI run of revision 21e5c54 the logic bench passed all
+       61 search cases and the reset test (``failures`` 0), ending within
+       53 to 68 clocks (interior) and 188 clocks (cap), except two listed
+       misses with a 1 LSB comparator offset, five times the budget's
+       0.2 LSB (M7).
    * - R3
      - The transistor run of the whole circuit needs 20 to 85 CPU-minutes a
        corner, past the default run limit.
@@ -62,12 +66,10 @@ project's working tree, one run a corner unless samples are given.
      - Decisions pipelined at 3 clocks, an 8-clock wait, its own
        ``minutes``, reltol 1e-4, the rate measured on a short slice first.
      - ``top`` at tt and ss_hot, with the run times recorded.
-     - Open. The four ``top`` runs of revision dff65aa on the extracted
-       core took 56 to 61 CPU-minutes each (0.95 CPU-seconds a simulated
-       ns with four runs in parallel), inside their 90-minute limit but
-       past the plan's 20-minute target. The first cut ran at 0.56 s a
-       ns; the blocks added since (per-bit DAC steering, degenerated rfamp
-       tails, resistor-set biases) cost the difference.
+     - Open against the plan's 20-minute target. The four ``top`` runs in
+       the CI run of revision 21e5c54 took 1939 to 2180 s each (trtol 7
+       and a 10 ps step, M8), inside their 90-minute limit, against 56 to
+       61 minutes in the CI run of revision 10bf87c.
    * - R4
      - The CI budget left out the fault phase and underpriced the model runs.
      - blocker
@@ -75,9 +77,9 @@ project's working tree, one run a corner unless samples are given.
        counts faults and the analog configuration.
      - A timed whole CI run with per-bench times, in the README.
      - Recorded. The per-bench times and the wall time of the CI run of
-       revision 10bf87c (58 minutes, with the extracted core, the analog
-       configuration and two faults) are in the README. The model's runs
-       and the last two faults are not built yet.
+       revision 7271b5b (61 minutes, with the model, agreement,
+       logic and flow benches, the analog configuration and four faults)
+       are in the README. One model run costs about 29 s of CPU.
    * - R5
      - A detector path that only just resolves 2 dB at -50 dBm lets the
        residual reach -40.0 dBc at tt and -38.9 dBc at ss_hot.
@@ -86,11 +88,12 @@ project's working tree, one run a corner unless samples are given.
        path designed to resolve 0.6 dB at -50 dBm.
      - ``detector`` prints ``margin_mv`` for every sample; a recorded run
        at tt gives the held difference for -50.0 against -50.6 dBm.
-     - Met on the detector bench with the quads' common mode (schematic,
-       16 samples a corner): correct = 2 in all 64 runs, smallest
-       ``margin_mv`` 2.97 mV at ff_hot (V2). With -50.0 against -50.6 dBm
-       at tt the held differences were 13.2 and 9.0 mV, one sizing step
-       before the final one. The function row is met at every corner.
+     - Met. Detector bench with the quads' common mode (schematic, 16
+       samples a corner, CI run of revision 21e5c54): correct = 2 in all
+       64 runs, smallest ``margin_mv`` 3.80 mV at ff_hot (V2). The
+       residual row of the model holds 45.7 dB at its worst over 160
+       samples, and R5's own case (``make model-r5``) gives 40.38 dBc at
+       its worst (M4).
    * - R6
      - With a fixed bias and DC-coupled stages the rfamp loses its gain at
        ss_hot and stage 1's offset compresses stage 3, so the held difference
@@ -133,7 +136,10 @@ project's working tree, one run a corner unless samples are given.
        timing, with 16 samples at every corner.
      - ``detector`` at every corner; the Icarus test checks the latch
        timing.
-     - Fixed in the logic and the detector bench (which copies the logic's timing with PWL sources rather than running the logic). The model's threshold extraction is not built yet.
+     - Fixed in the logic, the detector bench (which copies the logic's
+       timing with PWL sources) and the model bench, which takes each
+       sample's comparator threshold from the comparator block driven
+       with the logic's timing (M5).
    * - S2
      - The transconductor's gain for an offset may change by 1 LSB between
        idle and full scale. With offsets near 24 LSB on both axes that is
@@ -146,7 +152,11 @@ project's working tree, one run a corner unless samples are given.
        budget.
      - The offset study (idle against full scale); the model bench when
        it is built.
-     - Measured, model not built yet. The offset study gives 0.25 LSB at tt and 0.11 LSB at ss_cold, under 0.5 LSB, for a 26 mV offset on I alone with typical R and C. One-off fixed-code runs at the ss_cold corner (high R and C) with the ``top`` bench's offsets on both axes put the carrier's zero at I -3.65, Q 16.1 at idle and I -4.0, Q 16.5 with the full-scale tone, a change of 0.53 LSB, at the proposed 0.5 LSB. The model's two leakage vectors stand in the pending list with the model.
+     - Built. The model bench takes each sample's idle and full-scale
+       leakage vectors, searches on the first and judges the residual on
+       the second; the residual row holds 45.7 dB at its worst (CI run
+       of revision 7271b5b). The offset study on the extracted core gives
+       0.65 LSB on I at ss_cold against the plan's 0.5 LSB (V6).
    * - S3
      - With ``code_q[4]`` tied low in the top level every row still passed,
        because the whole-circuit offset needed under 16 LSB on each axis.
@@ -225,12 +235,12 @@ project's working tree, one run a corner unless samples are given.
        poly, so the gain and the load drop no longer fall at the
        low-resistance corner.
      - ``detector`` at ff_hot, 16 samples, ``margin_mv``.
-     - Open. The detector bench with the common mode (schematic, 16
-       samples) gives 2.97 mV in sample 3 at ff_hot, where both decisions
-       of that sample are low; the smallest margin is 6.2 mV at ss_hot,
-       14.1 mV at tt and 21.8 mV at ss_cold. Two sizings were tried (2.81
-       and 2.97 mV in the same sample); the note on the detector margin at
-       ff_hot gives them.
+     - Met after a third sizing: the detector's bias diode is two
+       separate 4 um devices that average their mismatch draws. The
+       detector bench (schematic, 16 samples a corner, CI run of revision
+       21e5c54) gives smallest margins of 21.1 mV at tt, 24.2 mV at
+       ss_cold, 5.96 mV at ss_hot and 3.80 mV at ff_hot. The note on the
+       detector margin at ff_hot gives the three sizings.
    * - V3
      - The DAC's sign switches hung its inner capacitance on one common
        source, so I code +0 against -0 moved the carrier by about 2.4 LSB.
@@ -270,8 +280,10 @@ project's working tree, one run a corner unless samples are given.
      - Met on the schematic, at most 0.437 LSB (ss_hot, Q). Open on the
        extracted core (offset study with ``CORE=extracted``): 0.65 LSB on
        I at ss_cold, 0.50 LSB on Q at ss_hot, 0.26 and 0.27 LSB at tt and
-       ff_hot. The function row holds 47.1 dB at ss_cold all the same.
-       In the pending list.
+       ff_hot. The function row holds 47.1 dB at ss_cold all the same,
+       and the model's residual row, judged on each sample's full-scale
+       leakage, is met. In the pending list, with three input-pair
+       sizings recorded.
    * - V7
      - ``tx`` saved device parameters of mixcore, which extraction
        renumbers.
@@ -289,9 +301,10 @@ project's working tree, one run a corner unless samples are given.
        core simulated with its fingers merged, which keeps it as fast as
        the schematic.
      - A clean-clone CI run with per-bench CPU in the README.
-     - Met with little to spare. The clean-clone CI run of revision
-       10bf87c took 58 minutes, its longest ``top`` run 56 minutes. The
-       benches of the model, agreement, logic and flow still need room.
+     - Not met, by 1 minutes. The clean-clone CI run of revision 7271b5b
+       took 61 minutes (3664 s) with the model, agreement, logic and
+       flow benches and four faults; its longest ``top`` run took 2218 s.
+       Verdict of that run: SIGNOFF PASS for gustiq and mixcore, exit 0.
    * - V9
      - Simulation output under ``build/`` was committed.
      - minor
@@ -327,3 +340,128 @@ project's working tree, one run a corner unless samples are given.
        and ff_hot). It is an estimate from ``.noise``.
      - ``detector`` noise.
      - Fixed, as an estimate.
+
+The envelope model, its agreement with the transistors, the logic bench
+and the flow brought the cases of the last table. Each was worked with the
+runs named in its row.
+
+.. list-table:: Cases of the model, logic and flow work
+   :header-rows: 1
+   :widths: 5 28 8 25 17 17
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+     - status
+   * - M1
+     - The model's DAC vectors taken from the DC dac bench miss the LO
+       crossings and the sign bit (V3, V4), so a model built on them
+       cannot see what the whole circuit does at code zero.
+     - major
+     - The model bench takes every bit's carrier vector at each sign, the
+       -0 vector, and the idle and full-scale leakage from transient runs
+       of bias, mixcore (extracted), both DACs and the output network with
+       the LO switching, read on the quads' output current.
+     - ``model`` at every corner with 40 samples; ``agree``.
+     - Built. See the agreement row below and M3.
+   * - M2
+     - One model run cost 78 s of CPU, so the residual row's 160 runs
+       would take about 3.5 CPU-hours, past the CI budget.
+     - blocker
+     - Each block deck holds only the blocks its quantity needs (vectors:
+       bias, core, DACs, network; law: bias, rfamp, detector, network with
+       the quads' common mode injected as the detector bench does;
+       threshold: bias and comparator). The vector deck keeps the top
+       level's order, so bias, core and DACs draw the same mismatch as in
+       the whole circuit; the later blocks draw another, equally valid
+       sample.
+     - CPU of one run at ss_cold, recorded in the note on the model's run
+       time.
+     - Met: 26.2 s at ss_cold without mismatch beside four other runs;
+       in the CI run of revision 7271b5b the 160 runs took 31.3 s each on average and 40.1 s at the most, eight at a time on 8 cores.
+   * - M3
+     - With a 20 ps maximum step the carrier of a code near the minimum
+       depended on the codes before it, by up to 2 dB at ff_hot, and the
+       agreement row missed there (1.945 dB).
+     - major
+     - The model's runs take 10 ps and the agreement bench's transistor
+       sweep 5 ps. Sweeps of 4 ns and 8 ns a code then agree within
+       0.002 dB.
+     - ``agree`` at every corner.
+     - Met: 0.615, 0.293, 0.446 and 0.307 dB at tt, ss_cold, ss_hot and
+       ff_hot (CI run of revision 21e5c54). The planted wiring fault was
+       caught in the same run.
+   * - M4
+     - R5's case: the comparator threshold at the detector row's edge and
+       +0.5 LSB of DNL at the MSB, at ss_hot, over the usable leakage.
+     - major
+     - None needed. The budget closes, with little to spare.
+     - ``make model-r5`` (98 cases, outside CI).
+     - Met: worst residual 40.38 dBc (model, nominal ss_hot parameters of
+       revision 21e5c54), 34 cases with cal_fail.
+   * - M5
+     - The comparator remembered the previous held difference by up to
+       0.5 mV, so a threshold taken by single probes failed its fit on two
+       of four ss_hot samples once the comparator ran alone.
+     - minor
+     - The threshold is taken in two passes, each probe following a
+       decision of +3 mV or -3 mV, and the two means are averaged.
+     - ``model`` at ss_hot with 4 samples.
+     - Fixed. Every sample fitted.
+   * - M6
+     - The logic reads ``cmp`` at the rising edge half a clock after
+       ``latch`` rises, so the latch drive and the comparator's decision
+       have 10 ns in the flow's constraints, and the path from ``cmp`` to
+       ``code_i[4]`` takes about 14.9 ns at the slow corner.
+     - minor
+     - None in the logic. The constraint is kept and stated in the
+       datasheet; the comparator decides within a few ns in the detector
+       bench.
+     - ``flow`` slow setup slack.
+     - Met with 0.127 ns of slow setup slack (CI run of revision
+       21e5c54).
+   * - M7
+     - The stepped logic cases with a 1 LSB comparator offset put the
+       decision point on a code, so which neighbour the search ends on is
+       a tie that the behavioural comparator and the model break
+       differently.
+     - minor
+     - None. A 1 LSB offset is five times the budget's 0.2 LSB. The cases
+       stay in the table as listed misses.
+     - ``logic`` bench.
+     - ``offset_m1_i6_q-18`` (ends at 7, -16, 2.24 LSB) and
+       ``offset_m1_both_m24.9`` (ends at -23, -23 with cal_fail 0) are
+       listed misses; ``offset_p1_i6_q-18`` now passes.
+   * - M8
+     - ngspice cuts trtol from 7 to 1 in any deck with XSPICE devices, so
+       the whole-circuit run kept its step near 4 ps.
+     - major
+     - ``xtrtol`` set to 7 in the sign-off configuration and a 10 ps
+       maximum step in ``top``. The reltol study's trimmed carrier moved
+       by 0.3 dB from 5 to 10 ps, and by 8.7 dB at 20 ps, which was
+       rejected.
+     - ``top`` at every corner; the note on the whole circuit's run time.
+     - Met. In the CI run of revision 21e5c54 the four ``top`` runs took
+       1939 to 2180 s against 3101 to 3372 s in the CI run of revision
+       10bf87c, and returned the same codes and settle at every corner
+       (carrier 50.7, 47.1, 51.8 and 50.8 dB against 50.9, 47.1, 52.0 and
+       51.2 dB).
+   * - M9
+     - In the CI run of revision 21e5c54, 11 of the 160 model runs stopped
+       in the comparator's threshold fit: one pass gave the same decision
+       at every probe from -1 to +1 mV, or a probe left the latch
+       undecided at its read. The residual and settle rows had no value
+       for those samples, so the sign-off failed.
+     - major
+     - Probes reach 4 mV either side and follow 6 mV of their pass's
+       sign, one undecided probe a pass is left out of the fit, and a
+       quarter of a pass's decisions may stray from its step (two of
+       nine), since sample 33 at tt still gave two strays in the next CI
+       run (revision 22bf846, stopped after its model runs). The same
+       sample's law run parts from a rerun within 10 ns of the hold
+       capacitor starting to track, with a quiet level 80 mV apart; the
+       cause was not found.
+     - ``model`` at every corner with 40 samples.
+     - Fixed. All 160 model runs of the CI run of revision 7271b5b gave values, worst residual 45.7 dB.

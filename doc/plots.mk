@@ -4,16 +4,21 @@
 
 PLOT_SPEC  ?= build/signoff/gustiq/spec
 PLOT_MODEL ?= $(PLOT_SPEC)/model/tt_sample_1
-PLOT_GDS   ?= build/layout/mixcore.gds
+PLOT_LOCAL := build/layout/mixcore.gds
+PLOT_GDS   ?= $(PLOT_LOCAL)
+
+# The local layout is drawn only when the plots read it. A GDS named from
+# another run is plotted as it stands.
+PLOT_DRAW  := $(if $(filter $(PLOT_LOCAL),$(PLOT_GDS)),layout)
 
 .PHONY: plots plots-transistor products
 
 # every plot of the datasheet, e.g. make plots PLOT_SPEC=path/to/spec
-plots: layout
+plots: $(PLOT_DRAW)
 	PYTHON_EXE=$(PYTHON_EXE) $(PYTHON) doc/plots.py all --spec $(PLOT_SPEC) --model $(PLOT_MODEL) --gds $(PLOT_GDS)
 
 # the plots of transistor runs and the layout, which need no model run
-plots-transistor: layout
+plots-transistor: $(PLOT_DRAW)
 	$(PYTHON) doc/plots.py spectrum $(PLOT_SPEC)/tx/tt
 	$(PYTHON) doc/plots.py dac $(sort $(wildcard $(PLOT_SPEC)/dac/tt_sample_?)) $(sort $(wildcard $(PLOT_SPEC)/dac/tt_sample_??))
 	PYTHON_EXE=$(PYTHON_EXE) $(PYTHON) doc/plots.py layout $(PLOT_GDS)

@@ -166,6 +166,14 @@ def read_trajectory(run):
 
 
 WHERE = re.compile(r"^(\w+) sample (\d+)$")
+FOLDER = re.compile(r"^(\w+?)_sample_(\d+)$")
+
+
+def place(run):
+    """Corner and sample named by a run folder such as tt_sample_1."""
+    name = os.path.basename(os.path.normpath(run))
+    match = FOLDER.match(name)
+    return f"{match.group(1)} sample {match.group(2)}" if match else name
 
 
 def read_residual(spec, row=RESIDUAL_ROW, samples=SAMPLES):
@@ -282,8 +290,8 @@ def plot_spectrum(run, path, periods=None):
               bbox={"facecolor": "white", "edgecolor": "0.7"})
     wide.set_xlabel("frequency (GHz)")
     wide.set_ylim(-130, 30)
-    figure.suptitle(f"Output spectrum, full-scale SSB tone at 10 MHz, last {periods} baseband "
-                    f"period{'s' if periods > 1 else ''}", fontsize=8)
+    window = "last baseband period" if periods == 1 else f"last {periods} baseband periods"
+    figure.suptitle(f"Output spectrum, full-scale SSB tone at 10 MHz, {window}", fontsize=8)
     save(plt, figure, path)
 
 
@@ -319,7 +327,7 @@ def plot_detector(run, path):
     axes.plot(carrier, output * 1e3, marker="o", ms=2, lw=0.8)
     axes.set_xlabel("carrier at the output (dBm)")
     axes.set_ylabel("detector output (mV)")
-    axes.set_title("Detector law", fontsize=8)
+    axes.set_title(f"Detector law, {place(run)}", fontsize=8)
     save(plt, figure, path)
 
 
@@ -331,7 +339,7 @@ def plot_trajectory(run, path):
     axes.step(clocks, code_q, where="post", label="Q", lw=0.9)
     axes.set_xlabel("clock")
     axes.set_ylabel("signed code")
-    axes.set_title("Calibration trajectory", fontsize=8)
+    axes.set_title(f"Calibration trajectory, {place(run)}", fontsize=8)
     axes.legend(fontsize=7)
     save(plt, figure, path)
 

@@ -200,6 +200,15 @@ def test_model_files_missing(tmp_path):
         plots.read_trajectory(tmp_path)
 
 
+@pytest.mark.parametrize("run, text", [
+    ("spec/model/tt_sample_1", "tt sample 1"),
+    ("spec/model/ss_cold_sample_12/", "ss_cold sample 12"),
+    ("spec/tx/tt", "tt"),
+])
+def test_place_of_run(run, text):
+    assert plots.place(run) == text
+
+
 def test_falling_power_fails(tmp_path):
     (tmp_path / "detector_law.txt").write_text("-50 0.60\n-52 0.58\n")
     with pytest.raises(plots.PlotError):

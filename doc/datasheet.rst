@@ -1,0 +1,881 @@
+.. ------------------------------------------------------------------------
+.. datasheet.rst   GUSTIQ I/Q modulator datasheet
+.. ------------------------------------------------------------------------
+
+===============================================
+GUSTIQ 2 GHz I/Q modulator with carrier trim
+===============================================
+
+1 Description and features
+==========================
+
+GUSTIQ is a direct-upconversion I/Q modulator for the 2 GHz transmit path
+of a cellular radio, on SKY130 at 1.8 V. Each channel has a
+source-degenerated differential transconductor that feeds a Gilbert
+switching quad. Both quads sum into an LC load, a centre-tapped coil with a
+Q of 8 and MIM tuning capacitors, which drives a 100 ohm differential next
+stage.
+
+At power-up, with the baseband idle, the modulator trims its own carrier
+leakage. A signed 5-bit current DAC per channel sinks a small DC current
+from the left or the right common source of its quad. A detector path taps
+the output, compares the carrier at two codes an equal step either side of
+the present estimate, and the calibration logic moves the estimate towards
+the smaller carrier. Because the two probes lie 7 LSB either side of the
+estimate, every decision is taken near -50 dBm at the output and never at
+the minimum itself.
+
+The figures in the list of features come from the CI run of revision
+21e5c54, with the mixer core extracted:
+
+* wanted sideband of -16.9 dBm into 100 ohm differential at full scale (tt)
+* carrier 47.1 dB or more below the sideband after trim in every
+  whole-circuit run, 33.6 dB or more before trim
+* 5-bit sign-and-magnitude trim DAC per axis with a nominal LSB of 3.6 uA
+  and a usable range of -24 to +24
+* trim done within 59 clocks of 20 MHz in every whole-circuit run, capped
+  at 60 decisions (188 clocks)
+* detector path disabled once calibration is done
+* one 20 uA reference current and 8.83 mA from 1.8 V with every block on
+
+2 Block diagram
+===============
+
+The analog cell ``gustiq`` contains the two transconductors and quads
+(drawn together as ``mixcore``), the two DACs, the bias block, the tuning
+capacitors and the detector path. The coil and the next stage are outside
+the IP. The calibration logic ``gustiq_cal`` is a separate digital cell
+that drives the codes and the detector path's sequencing.
+
+::
+
+     bbi ──► gm_i ──► quad_i ──┐          ┌── coil (Q 8) + MIM ──┐
+               ▲ caldac_i      ├──► rfp/rfn ─────────────────────┴──► 100 ohm load
+     bbq ──► gm_q ──► quad_q ──┘     │
+               ▲ caldac_q            └─► rfamp ─► detector ─► hold A/B ─► comparator ─► cmp
+     lo_i, lo_q (square, 0 to vdd)                                                     │
+     clk 20 MHz, rst_n ─► gustiq_cal ── codes, det_en, samp_a/b, az, latch ◄───────────┘
+
+The mixer core is drawn by ``layout/mixcore.py`` with the input pairs,
+tails and switches of both channels in interleaved common-centroid arrays.
+The picture below is made by ``doc/plots.py layout`` from the GDS that the
+layout script drew in the CI run of revision 21e5c54.
+
+.. figure:: mixcore_layout.png
+   :width: 40%
+
+   Drawn mixer core ``mixcore``, GDS of the CI run of revision 21e5c54
+   (``build/layout/mixcore.gds``).
+
+3 Pins
+======
+
+3.1 Analog cell gustiq
+----------------------
+
+The ports of ``gustiq`` are listed in the order of its subcircuit. Logic
+inputs swing from vss to vdd.
+
+.. list-table:: Ports of gustiq
+   :header-rows: 1
+   :widths: 22 12 66
+
+   * - port
+     - direction
+     - level and function
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V
+   * - bbip, bbin
+     - input
+     - I baseband, common mode 1.15 V, full scale 0.4 V peak differential,
+       100 ohm source a pin
+   * - bbqp, bbqn
+     - input
+     - Q baseband, as I
+   * - loip, loin
+     - input
+     - I LO, 2.0 GHz square wave from vss to vdd, 50 % duty, 40 ps 10-90 %
+       edges, 50 ohm source
+   * - loqp, loqn
+     - input
+     - Q LO, as I and 90 degrees behind it
+   * - rfp, rfn
+     - output
+     - modulated output, DC at vdd through the coil, drives 100 ohm
+       differential
+   * - iref
+     - input
+     - 20 uA sunk by a reference outside the IP (high-impedance source)
+   * - ci0 to ci5
+     - input
+     - I DAC code (``code_i[5:0]``), ci5 is the sign
+   * - cq0 to cq5
+     - input
+     - Q DAC code (``code_q[5:0]``), cq5 is the sign
+   * - det_en
+     - input
+     - detector path enable, high during calibration
+   * - samp_a, samp_b
+     - input
+     - track held sample A or B while high
+   * - az
+     - input
+     - pre-amplifier auto-zero while high
+   * - latch
+     - input
+     - the StrongARM latch decides when it rises
+   * - cmp
+     - output
+     - decision, high when the carrier held in sample A is the larger
+
+A DAC code is sign and magnitude. With the sign low, the magnitude in units
+of 3.6 uA is sunk from the left common source of its quad (``csip`` or
+``csqp``), and with the sign high from the right one. At magnitude zero
+both common sources see the same load whatever the sign.
+
+3.2 Calibration logic gustiq_cal
+--------------------------------
+
+``gustiq_cal`` is synthesisable SystemVerilog. Its outputs are registered
+on the rising clock edge, except ``latch``, which rises on the falling edge.
+
+.. list-table:: Ports of gustiq_cal
+   :header-rows: 1
+   :widths: 22 12 66
+
+   * - port
+     - direction
+     - function
+   * - clk
+     - input
+     - 20 MHz calibration clock
+   * - rst_n
+     - input
+     - asynchronous reset, active low; calibration starts at its release
+   * - cmp
+     - input
+     - decision of the comparator
+   * - code_i[5:0], code_q[5:0]
+     - output
+     - DAC codes, bit 5 the sign, to ci0..ci5 and cq0..cq5
+   * - det_en, samp_a, samp_b, az, latch
+     - output
+     - detector path sequencing, to the ports of the same name
+   * - cal_done
+     - output
+     - high once calibration has ended, until the next reset
+   * - cal_fail
+     - output
+     - set with ``cal_done`` when a code ends at the clamp or the run
+       reaches the decision cap
+
+4 Operating conditions
+======================
+
+Every figure of this datasheet was taken under the conditions below, with
+the coil and next stage of the table in place.
+
+.. list-table:: Operating conditions
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - quantity
+     - condition
+     - value
+   * - supply vdd
+     -
+     - 1.62 to 1.98 V (1.8 V typical)
+   * - temperature
+     -
+     - -30 to 85 C
+   * - LO frequency
+     - square wave, 0 V to vdd, 40 ps edges
+     - 2.0 GHz
+   * - baseband
+     - common mode 1.15 V, 100 ohm source a pin
+     - up to 0.4 V peak differential, 10 MHz in every run
+   * - reference current iref
+     - sunk from the pin
+     - 20 uA
+   * - calibration clock
+     -
+     - 20 MHz
+   * - load coil
+     - centre tap to vdd, halves coupled with k = 0.6
+     - 6 nH differential, Q 8 at 2 GHz
+   * - next stage
+     - 50 ohm a side to a decoupled centre
+     - 100 ohm differential
+
+Four sign-off corners span these conditions. The resistor and capacitor
+corners follow the devices.
+
+.. list-table:: Sign-off corners
+   :header-rows: 1
+
+   * - corner
+     - devices
+     - supply
+     - temperature
+     - resistors and capacitors
+   * - tt
+     - tt
+     - 1.8 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - ss
+     - 1.62 V
+     - -30 C
+     - high
+   * - ss_hot
+     - ss
+     - 1.62 V
+     - 85 C
+     - high
+   * - ff_hot
+     - ff
+     - 1.98 V
+     - 85 C
+     - low
+
+Crossed pairings (slow devices with low passives, fast devices at low
+supply or cold, typical devices with high or low passives) were run outside
+sign-off on revision dff65aa (``make crossed``) and are recorded in "GUSTIQ
+block benches, crossed". No block missed a row there.
+
+5 Electrical characteristics
+============================
+
+Minimum and maximum are taken over the four sign-off corners, or over the
+mismatch samples where the conditions say so. Typical is the tt run without
+mismatch, or the median of the samples for a row with mismatch. Every
+figure states its view: ``extracted`` is the drawn mixer core's merged
+extraction with every other block on its schematic, ``schematic`` is the
+schematic alone, and ``model`` is the envelope model with the logic.
+
+5.1 Transmit path
+-----------------
+
+The transmit path figures below come from the tx bench (full-scale
+single-sideband tone at 10 MHz, codes zero, one baseband period after
+20 ns) and the whole-circuit bench, both in the CI run of revision
+21e5c54. The whole-circuit bench runs its transient at trtol 7 with a
+maximum step of 10 ps.
+
+.. list-table:: Transmit path
+   :header-rows: 1
+   :widths: 22 26 8 8 8 6 10 12
+
+   * - parameter
+     - conditions
+     - min
+     - typ
+     - max
+     - unit
+     - specification
+     - view and run
+   * - wanted sideband
+     - four corners
+     - -18.23
+     - -16.88
+     - -16.55
+     - dBm
+     - at least -22
+     - extracted, CI run of revision 21e5c54
+   * - sideband suppression
+     - four corners
+     - 67.2
+     - 69.1
+     - 77.6
+     - dB
+     -
+     - extracted, CI run of revision 21e5c54
+   * - sideband suppression
+     - tt, 16 mismatch samples
+     - 39.9
+     - 45.7
+     - 61.6
+     - dB
+     - at least 30
+     - extracted, CI run of revision 21e5c54
+   * - carrier before trim
+     - four corners
+     - 63.7
+     - 64.2
+     - 66.1
+     - dB
+     -
+     - extracted, CI run of revision 21e5c54
+   * - carrier before trim
+     - tt, 16 mismatch samples
+     - 33.6
+     - 37.4
+     - 55.1
+     - dB
+     - at least 30 (stretch)
+     - extracted, CI run of revision 21e5c54
+   * - carrier after calibration
+     - whole circuit with baseband offsets of +7.3 mV (I) and -22 mV (Q),
+       four corners
+     - 47.1
+     - 50.7
+     - 51.8
+     - dB
+     - at least 40
+     - extracted, CI run of revision 21e5c54
+   * - residual carrier after calibration
+     - 40 mismatch instances a corner
+     - 45.7
+     - 53.0
+     - 74.5
+     - dB
+     - at least 40
+     - model, CI run of revision 7271b5b
+   * - model against transistors
+     - carrier over I code at the returned Q code, where 6 dB or more
+       above its minimum, four corners
+     - 0.293
+     - 0.615
+     - 0.615
+     - dB
+     - at most 1.5
+     - model and extracted, CI run of revision 21e5c54
+   * - counter-intermodulation, LO - 3 fbb
+     - four corners
+     - 43.3
+     - 49.0
+     - 51.2
+     - dBc
+     -
+     - extracted, CI run of revision 21e5c54
+   * - third LO harmonic product, 3 LO - fbb
+     - four corners
+     - 16.5
+     - 17.8
+     - 20.6
+     - dBc
+     -
+     - extracted, CI run of revision 21e5c54
+
+Suppression, carrier and the two products are stated in dB below the wanted
+sideband. The agreement bench fits the envelope model at each corner and
+compares it with the whole circuit on the extracted core. Its largest
+error was 0.615 dB at tt, 0.293 dB at ss_cold, 0.446 dB at ss_hot and
+0.307 dB at ff_hot, over 45 to 47 I codes. The figure below shows the tx
+run at tt of the CI run of revision 21e5c54.
+
+.. figure:: tx_spectrum.png
+
+   Output spectrum of the tx run at tt (run folder ``tx/tt``), extracted
+   core, CI run of revision 21e5c54 (``doc/plots.py spectrum``), over the
+   one baseband period that the run records. The wanted sideband is
+   LO + fbb.
+
+5.2 Calibration DAC and detector path
+-------------------------------------
+
+The DAC and detector figures come from their block benches on the
+schematic, 16 mismatch samples at each corner, in the CI run of revision
+21e5c54. The dac bench holds both outputs at the common-source plateau of
+its corner. The detector bench drives the top level's output network with
+two carriers 2 dB apart near -50 dBm and the quads' common-mode currents at
+8 and 16 GHz. Its noise is an estimate from ``.noise`` of the path, injected
+as seeded steps. The gate bias of the detector's pairs is set by two
+4/0.15 diodes in parallel, so that their threshold mismatch against the
+pairs is averaged.
+
+.. list-table:: Calibration DAC and detector path
+   :header-rows: 1
+   :widths: 22 26 8 8 8 6 10 12
+
+   * - parameter
+     - conditions
+     - min
+     - typ
+     - max
+     - unit
+     - specification
+     - view and run
+   * - DAC LSB
+     - 16 samples a corner
+     - 3.14
+     - 3.63
+     - 3.95
+     - uA
+     -
+     - schematic, CI run of revision 21e5c54
+   * - DAC largest \|DNL\|
+     - 63 codes, 16 samples a corner
+     - 0.009
+     - 0.039
+     - 0.187
+     - LSB
+     - at most 0.5
+     - schematic, CI run of revision 21e5c54
+   * - DAC largest \|INL\|
+     - endpoint line, 16 samples a corner
+     - 0.006
+     - 0.033
+     - 0.096
+     - LSB
+     -
+     - schematic, CI run of revision 21e5c54
+   * - DAC monotonic
+     - 16 samples a corner
+     - 1
+     - 1
+     - 1
+     -
+     - 1
+     - schematic, CI run of revision 21e5c54
+   * - DAC cascode margin over Vdsat
+     - code +31 and -31, 16 samples a corner
+     - 81
+     - 425
+     - 629
+     - mV
+     -
+     - schematic, CI run of revision 21e5c54
+   * - DAC output capacitance
+     - code +31, 4 GHz, 16 samples a corner
+     - 11.3
+     - 12.5
+     - 13.8
+     - fF
+     -
+     - schematic, CI run of revision 21e5c54
+   * - correct decisions
+     - -49 against -51 dBm, both orders, 16 samples a corner
+     - 2
+     - 2
+     - 2
+     -
+     - 2
+     - schematic, CI run of revision 21e5c54
+   * - held difference, smaller decision
+     - 16 samples a corner
+     - 3.80
+     - 26.6
+     - 62.5
+     - mV
+     -
+     - schematic, CI run of revision 21e5c54
+   * - rfamp gain at 2 GHz
+     - 16 samples a corner
+     - 28.0
+     - 32.4
+     - 34.4
+     - dB
+     -
+     - schematic, CI run of revision 21e5c54
+
+Typical values in this table are the medians of the 16 samples at tt. The
+smallest held difference, 3.80 mV in sample 3 at ff_hot, meets the
+architecture's target of 3 mV (three times the comparator's residual
+offset). The held differences are smallest at the two hot corners, where
+the rfamp's gain is lowest (28.0 to 30.4 dB), with medians of 8.6 mV at
+ss_hot and 7.6 mV at ff_hot against 26.6 mV at tt. The plot below shows
+the DAC's transfer and DNL at tt.
+
+.. figure:: dac_transfer.png
+
+   DAC transfer and DNL of the 16 mismatch samples at tt (run folders
+   ``dac/tt_sample_1`` to ``dac/tt_sample_16``), schematic, CI run of
+   revision 21e5c54 (``doc/plots.py dac``). The dashed lines are the
+   specification's 0.5 LSB.
+
+The detector law below is the model bench's law run at tt, sample 1: the
+transistor detector's hold capacitor against the carrier at the output.
+
+.. figure:: detector_law.png
+
+   Detector law, transistor law run of the model bench at tt, sample 1
+   (run folder ``model/tt_sample_1``), schematic detector path, CI run of revision 7271b5b
+   (``doc/plots.py detector``).
+
+5.3 Supply current
+------------------
+
+The supply currents below come from the idd bench, the tx bench and the
+detector bench in the CI run of revision 21e5c54. The idd bench averages
+the supply current over two whole decision cycles of 150 ns after 200 ns
+of start-up.
+
+.. list-table:: Supply current
+   :header-rows: 1
+   :widths: 22 26 8 8 8 6 10 12
+
+   * - parameter
+     - conditions
+     - min
+     - typ
+     - max
+     - unit
+     - specification
+     - view and run
+   * - supply current, every block on
+     - tt, DAC at full scale, detector path enabled
+     -
+     - 8.83
+     -
+     - mA
+     - at most 14
+     - extracted, CI run of revision 21e5c54
+   * - supply current in transmission
+     - four corners, codes zero, detector path off
+     - 4.88
+     - 5.23
+     - 5.54
+     - mA
+     -
+     - extracted, CI run of revision 21e5c54
+   * - rfamp current, det_en high
+     - 16 samples a corner
+     - 1.93
+     - 3.02
+     - 4.28
+     - mA
+     -
+     - schematic, CI run of revision 21e5c54
+   * - detector current, det_en high
+     - 16 samples a corner
+     - 0.173
+     - 0.296
+     - 0.469
+     - mA
+     -
+     - schematic, CI run of revision 21e5c54
+   * - comparator current, det_en high
+     - mean over one decision cycle, 16 samples a corner
+     - 0.089
+     - 0.127
+     - 0.153
+     - mA
+     -
+     - schematic, CI run of revision 21e5c54
+
+Typical values of the detector path's rows are the medians of the 16
+samples at tt.
+
+6 Calibration sequence
+======================
+
+The logic trims the I and Q codes in turn from a reset. Its timing, given
+below in clocks of 50 ns, is that of ``gustiq_cal`` and of the GUSTIQ
+architecture, section 5.
+
+6.1 Start
+---------
+
+While ``rst_n`` is low, every output of ``gustiq_cal`` is low, both codes
+are zero and the detector path is off. The first rising clock edge after
+the release raises ``det_en`` and sets the I code to its first probe A. The
+logic then waits 8 clocks so that the detector path settles after it is
+enabled.
+
+6.2 Decisions
+-------------
+
+Each decision takes 3 clocks, and decisions are pipelined so that a
+probe's settling overlaps the previous decision. The axes alternate at
+every decision until one axis stops, after which the other axis takes
+every decision. The table gives the outputs in each clock of a decision on
+one axis, whose estimate is e.
+
+.. list-table:: One decision, clock by clock
+   :header-rows: 1
+   :widths: 14 20 16 50
+
+   * - clock
+     - code on the axis
+     - strobes high
+     - action
+   * - probe A
+     - e - 7
+     - samp_a
+     - hold capacitor A tracks the detector output
+   * - probe B
+     - e + 7
+     - samp_b, az
+     - hold capacitor B tracks, and the pre-amplifier stores its offset
+   * - decide
+     - e (next axis at its e - 7)
+     - latch, second half
+     - the latch fires on the falling edge, and the rising edge that ends
+       the clock takes ``cmp`` and moves e
+
+A high ``cmp`` means that the carrier at e - 7 was the larger, so e moves
+up by the axis's step, and a low ``cmp`` moves it down. Probe A of each
+decision settles for two clocks, the decide clock of the previous decision
+and its own.
+
+6.3 Step, clamp and end
+-----------------------
+
+Each axis keeps its own step, which starts at 8 LSB and halves at every
+reversal of that axis's direction down to 1 LSB (8, 4, 2, 1). The first
+move of an axis is never a reversal. The estimate is clamped to -24 to +24,
+so the probes at e - 7 and e + 7 never leave the DAC's range of -31 to
++31, and a move that the clamp blocks counts as a reversal. An axis stops
+after two reversals made while its step is already 1 LSB. ``cal_done`` rises when
+both axes have stopped, and the codes then stay at the final estimates
+with ``det_en`` low.
+
+The n-th decision is taken 8 + 3n clocks after the first clock edge that
+follows the reset's release. After 60 decisions (188 clocks) ``cal_done``
+rises whatever the state of the search. ``cal_fail`` is set together with
+``cal_done`` when the cap was reached or when either estimate ends at -24
+or +24, since a code at the clamp may not have reached the minimum.
+
+The table gives the calibration time of the whole circuit and of the
+envelope model.
+
+.. list-table:: Calibration time
+   :header-rows: 1
+   :widths: 30 30 8 8 8 16
+
+   * - run
+     - conditions
+     - min
+     - typ
+     - max
+     - view and run
+   * - whole circuit, clocks from reset release to ``cal_done``
+     - baseband offsets +7.3 mV (I) and -22 mV (Q), four corners,
+       ``cal_fail`` 0 in each
+     - 56
+     - 59
+     - 59
+     - extracted, CI run of revision 21e5c54
+   * - envelope model with the logic, clocks to ``cal_done``
+     - 40 mismatch instances a corner
+     - 47
+     - 56
+     - 62
+     - model, CI run of revision 7271b5b
+
+The specification allows at most 512 clocks. The whole-circuit runs of the
+CI run of revision 21e5c54 returned the codes below, beside the carrier's
+zero found from fixed-code runs of each corner at idle on the extracted
+core (offset study recorded with revision 10bf87c,
+``make study-offset CORE=extracted``).
+
+.. list-table:: Returned codes of the whole-circuit runs
+   :header-rows: 1
+
+   * - corner
+     - returned I, Q
+     - fixed-code optimum I, Q
+     - clocks
+   * - tt
+     - -4, 16
+     - -4.53, 16.07
+     - 59
+   * - ss_cold
+     - -4, 16
+     - -4.69, 15.98
+     - 59
+   * - ss_hot
+     - -4, 14
+     - -4.31, 14.22
+     - 56
+   * - ff_hot
+     - -4, 16
+     - -4.66, 16.28
+     - 59
+
+The codes against clocks of one calibration, gustiq_cal against the
+envelope model fitted at tt, sample 1, are shown below.
+
+.. figure:: cal_trajectory.png
+
+   Calibration trajectory (codes on the DAC inputs, probes at e - 7 and
+   e + 7 included), model with the logic at tt, sample 1 (run folder
+   ``model/tt_sample_1``), CI run of revision 7271b5b (``doc/plots.py trajectory``).
+
+6.4 Logic implementation
+------------------------
+
+``gustiq_cal`` is placed and routed by the kit's stock OpenROAD flow on
+sky130hd and timed at the slow and fast corners with a 5 % derate. The
+specification requires no routing violation and no negative setup or hold
+slack. The table gives the flow's figures and those of the logic bench,
+which runs the RTL of ``gustiq_cal`` against the envelope model, both from
+the CI run of revision 21e5c54.
+
+.. list-table:: Logic implementation
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - parameter
+     - value
+     - view and run
+   * - violations after detailed routing
+     - 0 (no DRC error, no antenna net)
+     - flow, CI run of revision 21e5c54
+   * - worst setup slack, slow and fast corner
+     - 0.127 ns and 10.54 ns
+     - flow, CI run of revision 21e5c54
+   * - worst hold slack, slow and fast corner
+     - 0.739 ns and 0.167 ns
+     - flow, CI run of revision 21e5c54
+   * - standard-cell area after routing
+     - 4673 um\ :sup:`2`, 50 % of a 9328 um\ :sup:`2` core
+     - flow, CI run of revision 21e5c54
+   * - cell area after synthesis
+     - 3417 um\ :sup:`2`, 43 % of it in flip-flops
+     - flow, CI run of revision 21e5c54
+   * - failed checks of the self-checking bench around the model
+     - 0 in 62 cases
+     - model with the logic, CI run of revision 21e5c54
+   * - most clocks to ``cal_done`` in the logic bench
+     - 188 at the decision cap, at most 68 in the other 61 cases
+     - model with the logic, CI run of revision 21e5c54
+   * - outputs still unknown after reset
+     - 0
+     - model with the logic, CI run of revision 21e5c54
+
+The worst setup path at the slow corner runs from ``cmp`` to
+``code_i[4]``. Because ``cmp`` settles only after ``latch`` rises at
+mid-clock, its input is budgeted 35 ns into the 50 ns clock. The
+standard-cell area counts tap cells, clock buffers and the resizer's
+buffers and leaves out the fill cells. The die is 10162 um\ :sup:`2`.
+
+The logic bench covers interior, leakage, clamp, offset, stuck-comparator,
+reset and cap cases. Two cases with a comparator offset of -1 LSB, five
+times the 0.2 LSB of the error budget, are listed as known misses and
+still miss in this run. With the minimum at I = 6, Q = -18 the search ends
+at Q = -16 (a residual of 2.24 LSB against 2.05), and with the minimum at
+-24.9 on both axes it ends at -23 inside the clamp with ``cal_fail`` low.
+The bench does not count a listed miss as a failure.
+
+7 Offsets before and after trim
+===============================
+
+The carrier leakage is stated as the baseband input offset that would give
+the same carrier, with the I and Q axes combined. The specification asks
+for it before and after trim, with no limit.
+
+.. list-table:: Carrier leakage as an input offset
+   :header-rows: 1
+
+   * - parameter
+     - conditions
+     - min
+     - typ
+     - max
+     - unit
+     - view
+   * - offset before trim
+     - 40 mismatch instances a corner
+     - 0.43
+     - 4.27
+     - 9.30
+     - mV
+     - model, CI run of revision 7271b5b
+   * - offset after trim
+     - 40 mismatch instances a corner
+     - 0.15
+     - 0.95
+     - 1.90
+     - mV
+     - model, CI run of revision 7271b5b
+
+The residual carrier of every model instance after trim is plotted below
+by corner against the specification's 40 dB. The worst, 45.7 dB, is
+ss_hot sample 31, and none of the 160 runs ended with cal_fail.
+
+.. figure:: residual_carrier.png
+
+   Residual carrier after calibration, 40 mismatch instances at each
+   corner, model, CI run of revision 7271b5b (``doc/plots.py residual``).
+
+The whole-circuit runs show the trim on transistors for one pair of
+offsets. With +7.3 mV on I and -22 mV on Q (about +6 and -18 LSB), the
+carrier after calibration was 47.1 to 51.8 dB below the sideband over the
+four corners in the CI run of revision 21e5c54 (section 5.1). Because the
+search runs at idle and the residual counts in transmission, the carrier
+of an offset must not change by more than 0.5 LSB an axis between idle and
+full scale. The offset study
+on the extracted core (revision dff65aa) gave at most 0.26 LSB at tt and
+0.65 LSB on I at ss_cold, which is past that target and stands in the
+pending list.
+
+8 Carrier before trim
+=====================
+
+The carrier before trim is the specification's stretch row. It is printed
+and gates nothing, and its limit is 30 dB below the wanted sideband with
+the DAC codes at zero and with mismatch. In the CI run of revision 21e5c54
+the tx bench on the extracted core gave 33.6 dB in the worst of 16 samples
+at tt (sample 8), with a median of 37.4 dB, so the row is met. Without
+mismatch the carrier was 63.7 to 66.1 dB down over the four corners, so
+the untrimmed carrier is set by mismatch. By the level plan of the GUSTIQ
+architecture, section 4, the trim covers leakage up to about 23 dB below
+the sideband (24 LSB against 1.2 mA of signal current).
+
+9 Other output products
+=======================
+
+Besides the image and the carrier, the output carries two products that
+the next stage must tolerate. Both were measured on the output of the tx
+runs in the CI run of revision 21e5c54 (full-scale tone at fbb = 10 MHz,
+wanted sideband at LO + fbb) with the project's own tone measurement
+(``doc/plots.py products``, which uses ``benches/spectrum.py``). The tx
+bench records one baseband period after 20 ns, so each figure is taken
+over that one period, where earlier runs had two. The window holds whole
+periods of every tone, so no window function is applied.
+
+.. list-table:: Other output products, dB below the wanted sideband
+   :header-rows: 1
+
+   * - product
+     - frequency
+     - tt
+     - four corners
+     - tt, 16 mismatch samples
+     - view and run
+   * - counter-intermodulation
+     - LO - 3 fbb, 1.970 GHz
+     - 49.0 dBc
+     - 43.3 to 51.2 dBc
+     - 48.7 to 49.2 dBc
+     - extracted, CI run of revision 21e5c54
+   * - third LO harmonic product
+     - 3 LO - fbb, 5.990 GHz
+     - 17.8 dBc
+     - 16.5 to 20.6 dBc
+     - 17.7 to 17.9 dBc
+     - extracted, CI run of revision 21e5c54
+
+The counter-intermodulation is the third-order distortion of the baseband
+path and lies 30 MHz below the LO, inside the band. It is at its worst at
+ss_hot (43.3 dBc) and ss_cold (43.4 dBc), the corners with the smallest
+tail margin in the headroom study. The product at 3 LO - fbb comes from
+the square LO's third harmonic, which the tank attenuates but does not
+remove, so a next stage that is not selective at 6 GHz sees it at about
+18 dB below the wanted sideband.
+
+10 Plots
+========
+
+Every plot in this datasheet is made by ``doc/plots.py`` from named run
+folders, and a missing or unreadable input stops it with an error. The
+transistor plots and the layout come from a CI run's spec folder and the
+GDS of the mixer core that the same run drew, here in a checkout ``CLONE``:
+
+::
+
+    make plots-transistor PLOT_SPEC=CLONE/build/signoff/gustiq/spec \
+        PLOT_GDS=CLONE/build/layout/mixcore.gds
+
+Left at their defaults, both name the local build, and the layout is then
+drawn afresh before it is plotted.
+``make plots`` adds the model plots (detector law, calibration trajectory
+and residual carrier) from a model run folder (``PLOT_MODEL``, by default
+``model/tt_sample_1`` of the spec folder) and the model rows of the same
+spec folder. The single plots are made by the subcommands ``spectrum``,
+``dac``, ``detector``, ``trajectory``, ``residual`` and ``layout``.
+``make products`` prints the figures of section 9 for the tx run at tt.

@@ -301,7 +301,7 @@ project's working tree, one run a corner unless samples are given.
        core simulated with its fingers merged, which keeps it as fast as
        the schematic.
      - A clean-clone CI run with per-bench CPU in the README.
-     - Not met, by 1 minutes. The clean-clone CI run of revision 7271b5b
+     - Not met, by 64 s. The clean-clone CI run of revision 7271b5b
        took 61 minutes (3664 s) with the model, agreement, logic and
        flow benches and four faults; its longest ``top`` run took 2218 s.
        Verdict of that run: SIGNOFF PASS for gustiq and mixcore, exit 0.

@@ -22,7 +22,11 @@ OFFSET_Q = -22e-3
 
 CODES     = range(-24, 25)
 FIRST_S   = 8e-9
-STEP_S    = 4e-9
+# In the 4 ns steps of the CI run of revision 7271b5b, a 1 ns window
+# ending 2.5 ns after a code change read within 0.022 dB of the window
+# ending at 4 ns (ss_cold, codes above -60 dBm; 0.010 dB at tt), so a
+# code holds 2.5 ns.
+STEP_S    = 2.5e-9
 WINDOW_S  = 1e-9
 
 # The transistor carrier near its minimum moved by 0.4 to 0.8 dB from a

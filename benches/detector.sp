@@ -234,9 +234,12 @@ alter vp8  dc = $ph8*pi/180
 alter vk16 dc = $a16*1e-3
 alter vp16 dc = $ph16*pi/180
 
-* power-up, wait and two decisions
+* power-up, wait and two decisions. A 30 ps maximum step moved the held
+* differences of the four samples with the least margin in the CI run of
+* revision 7271b5b (20 ps) by 0.11 to 0.43 mV, each decision the same, in
+* about 80 % of the time.
 save vdd ha hb cmp rfp rfn ap an i(vamp) i(vdet) i(vcmp)
-tran 10p 701n 0 20p
+tran 10p 701n 0 30p
 
 * carrier and amplifier output, noise included; the output's DC offset
 * is taken out before its rms

@@ -86,8 +86,10 @@ Rlat   xlat latch  1k
 .control
 save i(vdd)
 
-* start-up, then one whole decision cycle of 150 ns
-tran 10p 350n 200n 10p
+* start-up, then one whole decision cycle of 150 ns. The mean over a
+* cycle from 100 ns was within 0.01 mA of the one from 200 ns (tt, the
+* run's deck of the CI run of revision 7271b5b, saved from 0).
+tran 10p 250n 100n 10p
 meas tran supply_a avg i(vdd)
 let supply = -1000 * supply_a
 echo "supply_ma = $&supply"

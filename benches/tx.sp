@@ -82,8 +82,11 @@ Rlat   latch low 1k
 .control
 save v(rfp) v(rfn) i(vdd)
 
-* 20 ns to settle, then one baseband period
-tran 5p 120n 20n 5p
+* 20 ns to settle, then one baseband period. A 10 ps maximum step gave
+* the sideband, image and carrier of the 5 ps step to 0.01 dB on the
+* worst samples of the CI run of revision 7271b5b (tt samples 8 and 9,
+* ss_hot), in about 70 % of the time.
+tran 5p 120n 20n 10p
 
 meas tran supply_a avg i(vdd)
 let supply = -1000 * supply_a

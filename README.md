@@ -203,8 +203,8 @@ faults about 7 minutes after them. The model's 160 runs and the detector's
 
 The whole-circuit bench `top` runs the logic in Icarus through d_cosim,
 applies baseband offsets of about +6 LSB on I and -18 LSB on Q, calibrates
-from reset, then sends the full-scale tone and measures the last two
-baseband periods. It keeps the default reltol of 1e-3, with trtol 7
+from reset, then sends the full-scale tone and measures one baseband
+period after 100 ns of settling. It keeps the default reltol of 1e-3, with trtol 7
 (`xtrtol` in the sign-off configuration, since ngspice cuts trtol to 1 in
 a deck with XSPICE devices) and a maximum step of 10 ps. At ss_cold on the
 extracted core with a carrier near its trimmed level (codes I -5, Q +16,

@@ -41,3 +41,32 @@ matched the full run on the intermediate circuit but moved the second
 decision by 10 mV on the later one, so the bench injects it from the
 start, as the quads make it from power-up. KLU and Gear were slower or
 changed the figures. A run takes about 90 s, over the one-minute target.
+
+## Later: solver and maximum step
+
+The runs below used copies of the decks of the CI run of revision 7271b5b
+(schematic, one thread each, three to five runs at once on 8 cores), with
+ngspice's settings of the sign-off.
+
+A KLU run of ff_hot sample 3 printed "Noise simulation is not (yet)
+supported with 'option KLU'": the deck's `.noise` run stops, the noise
+level that the transient takes from it is never set, and the held
+differences came out equal, within 0.1 mV, to those of a run with the noise
+source removed. So KLU does not serve this deck; it is also why KLU
+"changed the figures" above.
+
+Maximum step on ff_hot sample 3, the least margin in that CI run (CPU
+seconds, four runs at once):
+
+| maximum step | CPU s | held A over B, B over A (mV) |
+|---|---|---|
+| 20 ps | 116 | 3.805, 6.338 |
+| 30 ps | 92 | 4.045, 6.115 |
+| 40 ps | 88 | 3.885, 6.686 |
+| 50 ps | 91 | 4.515, 6.114 |
+
+At 30 ps, ff_hot samples 15 and 5 and ss_hot sample 11, the next least
+margins, gave 9.168 / 4.002, 7.078 / 4.862 and 29.76 / 5.521 mV against
+9.058 / 4.216, 7.372 / 5.250 and 29.56 / 5.955 mV at 20 ps, with every
+decision the same, in 56 to 74 s. The bench now takes 30 ps: the held
+differences move by 0.11 to 0.43 mV, against a least margin near 4 mV.

@@ -1,0 +1,55 @@
+# CI past its 60-minute budget
+
+## What failed
+
+The clean-clone CI run of revision 7271b5b (empty HOME, 8 cores, nothing
+else running) passed, but took 3664 s, 64 s over the project's budget of
+60 minutes. Its sign-off of the benches took 3088 s, the three faults of
+gustiq 446 s after it, and the mixcore sign-off about 100 s.
+
+## Cause
+
+Taken from the run folders' file times of that run:
+
+- The benches cost 23326 CPU seconds. Eight runs at a time, that is
+  2916 s, and a list schedule of the runs in the order that the sign-off
+  starts them (the order of the rows in the locked limits) gives 3082 s,
+  within 6 s of the run.
+- The supply bench's one run (225 s) is started last, after the 64 DAC
+  runs, and ran alone for its last 190 s.
+- The agreement fault reruns the agreement bench at four corners, two at a
+  time, so it added two of its runs (each 225 s) after the benches.
+- The four whole-circuit runs (2100 to 2218 s) are the floor of the bench
+  sign-off; the detector (6134 CPU s), the model (5058) and tx (2006) are
+  what fills the other cores.
+
+## Runs
+
+Each setting below was tried on copies of that run's decks (schematic and
+extracted core as in the run, one thread each, three to eight runs at once
+on 8 cores, the sign-off's ngspice settings) and compared with the run's
+own figures.
+
+| bench | change | time | figures against the 7271b5b run |
+|---|---|---|---|
+| tx | maximum step 5 ps to 10 ps | 90 s to 65 s (tt sample 9) | sideband, image and carrier within 0.01 dB on tt samples 8 and 9 and ss_hot; 0.6 dB on figures 55 dB or more down |
+| detector | maximum step 20 ps to 30 ps | about 80 % | held differences 0.11 to 0.43 mV apart on the four samples with the least margin, decisions the same (note on the detector bench's run time) |
+| detector | KLU | 90 % | not usable: ngspice's noise analysis does not run with KLU, so the noise is left out |
+| idd | start-up 200 ns to 100 ns | 350 ns to 250 ns simulated | mean over the cycle from 100 ns 8.828 mA, against 8.830 mA from 200 ns and 8.814 mA from 50 ns |
+| top | transmit one baseband period after 100 ns, not two | 100 ns less a run | carrier within 0.03 dB at every corner, from the run's own waveforms |
+| agree | 2.5 ns a code, not 4 ns | sweep 200 ns to 128 ns | a window ending 2.5 ns after a code change within 0.022 dB of one ending at 4 ns (ss_cold; 0.010 dB at tt), codes above -60 dBm |
+
+Also tried and not taken: tone points of 1.5 ns in the model's vector run
+(full-scale carrier within 0.035 LSB, but the image 3 dB higher, and only
+7 % of that run saved).
+
+## Fix
+
+The five changes of the table that are taken. The same list schedule with
+the run times scaled by the measured ratios gives 2731 s for the benches,
+and the agreement fault about 310 s.
+
+## Result
+
+See the README's table of run times for the clean-clone CI run made with
+these settings.

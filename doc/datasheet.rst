@@ -26,7 +26,7 @@ estimate, every decision is taken near -50 dBm at the output and never at
 the minimum itself.
 
 The figures in the list of features come from the CI run of revision
-21e5c54, with the mixer core extracted:
+d452bda, with the mixer core extracted:
 
 * wanted sideband of -16.9 dBm into 100 ohm differential at full scale (tt)
 * carrier 47.1 dB or more below the sideband after trim in every
@@ -59,12 +59,12 @@ that drives the codes and the detector path's sequencing.
 The mixer core is drawn by ``layout/mixcore.py`` with the input pairs,
 tails and switches of both channels in interleaved common-centroid arrays.
 The picture below is made by ``doc/plots.py layout`` from the GDS that the
-layout script drew in the CI run of revision 21e5c54.
+layout script drew in the CI run of revision d452bda.
 
 .. figure:: mixcore_layout.png
    :width: 40%
 
-   Drawn mixer core ``mixcore``, GDS of the CI run of revision 21e5c54
+   Drawn mixer core ``mixcore``, GDS of the CI run of revision d452bda
    (``build/layout/mixcore.gds``).
 
 3 Pins
@@ -250,7 +250,7 @@ block benches, crossed". No block missed a row there.
 
 Minimum and maximum are taken over the four sign-off corners, or over the
 mismatch samples where the conditions say so. Typical is the tt run without
-mismatch, or the median of the samples for a row with mismatch. Every
+mismatch, or the median of the samples at tt for a row with mismatch. Every
 figure states its view: ``extracted`` is the drawn mixer core's merged
 extraction with every other block on its schematic, ``schematic`` is the
 schematic alone, and ``model`` is the envelope model with the logic.
@@ -260,9 +260,10 @@ schematic alone, and ``model`` is the envelope model with the logic.
 
 The transmit path figures below come from the tx bench (full-scale
 single-sideband tone at 10 MHz, codes zero, one baseband period after
-20 ns) and the whole-circuit bench, both in the CI run of revision
-21e5c54. The whole-circuit bench runs its transient at trtol 7 with a
-maximum step of 10 ps.
+20 ns, maximum step 10 ps) and the whole-circuit bench, both in the CI run
+of revision d452bda. The whole-circuit bench transmits one baseband period
+after 100 ns of settling and measures over it, and it runs its transient
+at trtol 7 with a maximum step of 10 ps.
 
 .. list-table:: Transmit path
    :header-rows: 1
@@ -278,44 +279,44 @@ maximum step of 10 ps.
      - view and run
    * - wanted sideband
      - four corners
-     - -18.23
+     - -18.24
      - -16.88
      - -16.55
      - dBm
      - at least -22
-     - extracted, CI run of revision 21e5c54
+     - extracted, CI run of revision d452bda
    * - sideband suppression
      - four corners
-     - 67.2
-     - 69.1
-     - 77.6
+     - 66.6
+     - 68.3
+     - 76.1
      - dB
      -
-     - extracted, CI run of revision 21e5c54
+     - extracted, CI run of revision d452bda
    * - sideband suppression
      - tt, 16 mismatch samples
      - 39.9
-     - 45.7
-     - 61.6
+     - 45.8
+     - 61.4
      - dB
      - at least 30
-     - extracted, CI run of revision 21e5c54
+     - extracted, CI run of revision d452bda
    * - carrier before trim
      - four corners
-     - 63.7
-     - 64.2
-     - 66.1
+     - 63.8
+     - 64.3
+     - 66.2
      - dB
      -
-     - extracted, CI run of revision 21e5c54
+     - extracted, CI run of revision d452bda
    * - carrier before trim
      - tt, 16 mismatch samples
      - 33.6
      - 37.4
-     - 55.1
+     - 55.0
      - dB
      - at least 30 (stretch)
-     - extracted, CI run of revision 21e5c54
+     - extracted, CI run of revision d452bda
    * - carrier after calibration
      - whole circuit with baseband offsets of +7.3 mV (I) and -22 mV (Q),
        four corners
@@ -324,52 +325,52 @@ maximum step of 10 ps.
      - 51.8
      - dB
      - at least 40
-     - extracted, CI run of revision 21e5c54
+     - extracted, CI run of revision d452bda
    * - residual carrier after calibration
      - 40 mismatch instances a corner
      - 45.7
-     - 53.0
+     - 54.1
      - 74.5
      - dB
      - at least 40
-     - model, CI run of revision 7271b5b
+     - model, CI run of revision d452bda
    * - model against transistors
      - carrier over I code at the returned Q code, where 6 dB or more
        above its minimum, four corners
-     - 0.293
-     - 0.615
-     - 0.615
+     - 0.286
+     - 0.611
+     - 0.611
      - dB
      - at most 1.5
-     - model and extracted, CI run of revision 21e5c54
+     - model and extracted, CI run of revision d452bda
    * - counter-intermodulation, LO - 3 fbb
      - four corners
      - 43.3
-     - 49.0
-     - 51.2
+     - 50.0
+     - 50.7
      - dBc
      -
-     - extracted, CI run of revision 21e5c54
+     - extracted, CI run of revision d452bda
    * - third LO harmonic product, 3 LO - fbb
      - four corners
-     - 16.5
-     - 17.8
+     - 16.6
+     - 17.9
      - 20.6
      - dBc
      -
-     - extracted, CI run of revision 21e5c54
+     - extracted, CI run of revision d452bda
 
 Suppression, carrier and the two products are stated in dB below the wanted
 sideband. The agreement bench fits the envelope model at each corner and
 compares it with the whole circuit on the extracted core. Its largest
-error was 0.615 dB at tt, 0.293 dB at ss_cold, 0.446 dB at ss_hot and
+error was 0.611 dB at tt, 0.286 dB at ss_cold, 0.440 dB at ss_hot and
 0.307 dB at ff_hot, over 45 to 47 I codes. The figure below shows the tx
-run at tt of the CI run of revision 21e5c54.
+run at tt of the CI run of revision d452bda.
 
 .. figure:: tx_spectrum.png
 
    Output spectrum of the tx run at tt (run folder ``tx/tt``), extracted
-   core, CI run of revision 21e5c54 (``doc/plots.py spectrum``), over the
+   core, CI run of revision d452bda (``doc/plots.py spectrum``), over the
    one baseband period that the run records. The wanted sideband is
    LO + fbb.
 
@@ -378,7 +379,7 @@ run at tt of the CI run of revision 21e5c54.
 
 The DAC and detector figures come from their block benches on the
 schematic, 16 mismatch samples at each corner, in the CI run of revision
-21e5c54. The dac bench holds both outputs at the common-source plateau of
+d452bda. The dac bench holds both outputs at the common-source plateau of
 its corner. The detector bench drives the top level's output network with
 two carriers 2 dB apart near -50 dBm and the quads' common-mode currents at
 8 and 16 GHz. Its noise is an estimate from ``.noise`` of the path, injected
@@ -405,7 +406,7 @@ pairs is averaged.
      - 3.95
      - uA
      -
-     - schematic, CI run of revision 21e5c54
+     - schematic, CI run of revision d452bda
    * - DAC largest \|DNL\|
      - 63 codes, 16 samples a corner
      - 0.009
@@ -413,7 +414,7 @@ pairs is averaged.
      - 0.187
      - LSB
      - at most 0.5
-     - schematic, CI run of revision 21e5c54
+     - schematic, CI run of revision d452bda
    * - DAC largest \|INL\|
      - endpoint line, 16 samples a corner
      - 0.006
@@ -421,7 +422,7 @@ pairs is averaged.
      - 0.096
      - LSB
      -
-     - schematic, CI run of revision 21e5c54
+     - schematic, CI run of revision d452bda
    * - DAC monotonic
      - 16 samples a corner
      - 1
@@ -429,7 +430,7 @@ pairs is averaged.
      - 1
      -
      - 1
-     - schematic, CI run of revision 21e5c54
+     - schematic, CI run of revision d452bda
    * - DAC cascode margin over Vdsat
      - code +31 and -31, 16 samples a corner
      - 81
@@ -437,7 +438,7 @@ pairs is averaged.
      - 629
      - mV
      -
-     - schematic, CI run of revision 21e5c54
+     - schematic, CI run of revision d452bda
    * - DAC output capacitance
      - code +31, 4 GHz, 16 samples a corner
      - 11.3
@@ -445,7 +446,7 @@ pairs is averaged.
      - 13.8
      - fF
      -
-     - schematic, CI run of revision 21e5c54
+     - schematic, CI run of revision d452bda
    * - correct decisions
      - -49 against -51 dBm, both orders, 16 samples a corner
      - 2
@@ -453,15 +454,15 @@ pairs is averaged.
      - 2
      -
      - 2
-     - schematic, CI run of revision 21e5c54
+     - schematic, CI run of revision d452bda
    * - held difference, smaller decision
      - 16 samples a corner
-     - 3.80
-     - 26.6
-     - 62.5
+     - 4.00
+     - 26.0
+     - 61.9
      - mV
      -
-     - schematic, CI run of revision 21e5c54
+     - schematic, CI run of revision d452bda
    * - rfamp gain at 2 GHz
      - 16 samples a corner
      - 28.0
@@ -469,21 +470,21 @@ pairs is averaged.
      - 34.4
      - dB
      -
-     - schematic, CI run of revision 21e5c54
+     - schematic, CI run of revision d452bda
 
 Typical values in this table are the medians of the 16 samples at tt. The
-smallest held difference, 3.80 mV in sample 3 at ff_hot, meets the
+smallest held difference, 4.00 mV in sample 15 at ff_hot, meets the
 architecture's target of 3 mV (three times the comparator's residual
 offset). The held differences are smallest at the two hot corners, where
-the rfamp's gain is lowest (28.0 to 30.4 dB), with medians of 8.6 mV at
-ss_hot and 7.6 mV at ff_hot against 26.6 mV at tt. The plot below shows
+the rfamp's gain is lowest (28.0 to 30.4 dB), with medians of 8.2 mV at
+ss_hot and 7.5 mV at ff_hot against 26.0 mV at tt. The plot below shows
 the DAC's transfer and DNL at tt.
 
 .. figure:: dac_transfer.png
 
    DAC transfer and DNL of the 16 mismatch samples at tt (run folders
    ``dac/tt_sample_1`` to ``dac/tt_sample_16``), schematic, CI run of
-   revision 21e5c54 (``doc/plots.py dac``). The dashed lines are the
+   revision d452bda (``doc/plots.py dac``). The dashed lines are the
    specification's 0.5 LSB.
 
 The detector law below is the model bench's law run at tt, sample 1: the
@@ -492,15 +493,15 @@ transistor detector's hold capacitor against the carrier at the output.
 .. figure:: detector_law.png
 
    Detector law, transistor law run of the model bench at tt, sample 1
-   (run folder ``model/tt_sample_1``), schematic detector path, CI run of revision 7271b5b
-   (``doc/plots.py detector``).
+   (run folder ``model/tt_sample_1``), schematic detector path, CI run of
+   revision d452bda (``doc/plots.py detector``).
 
 5.3 Supply current
 ------------------
 
 The supply currents below come from the idd bench, the tx bench and the
-detector bench in the CI run of revision 21e5c54. The idd bench averages
-the supply current over two whole decision cycles of 150 ns after 200 ns
+detector bench in the CI run of revision d452bda. The idd bench averages
+the supply current over one whole decision cycle of 150 ns after 100 ns
 of start-up.
 
 .. list-table:: Supply current
@@ -522,7 +523,7 @@ of start-up.
      -
      - mA
      - at most 14
-     - extracted, CI run of revision 21e5c54
+     - extracted, CI run of revision d452bda
    * - supply current in transmission
      - four corners, codes zero, detector path off
      - 4.88
@@ -530,7 +531,7 @@ of start-up.
      - 5.54
      - mA
      -
-     - extracted, CI run of revision 21e5c54
+     - extracted, CI run of revision d452bda
    * - rfamp current, det_en high
      - 16 samples a corner
      - 1.93
@@ -538,15 +539,15 @@ of start-up.
      - 4.28
      - mA
      -
-     - schematic, CI run of revision 21e5c54
+     - schematic, CI run of revision d452bda
    * - detector current, det_en high
      - 16 samples a corner
      - 0.173
-     - 0.296
+     - 0.295
      - 0.469
      - mA
      -
-     - schematic, CI run of revision 21e5c54
+     - schematic, CI run of revision d452bda
    * - comparator current, det_en high
      - mean over one decision cycle, 16 samples a corner
      - 0.089
@@ -554,7 +555,7 @@ of start-up.
      - 0.153
      - mA
      -
-     - schematic, CI run of revision 21e5c54
+     - schematic, CI run of revision d452bda
 
 Typical values of the detector path's rows are the medians of the 16
 samples at tt.
@@ -648,16 +649,16 @@ envelope model.
      - 56
      - 59
      - 59
-     - extracted, CI run of revision 21e5c54
+     - extracted, CI run of revision d452bda
    * - envelope model with the logic, clocks to ``cal_done``
      - 40 mismatch instances a corner
      - 47
      - 56
      - 62
-     - model, CI run of revision 7271b5b
+     - model, CI run of revision d452bda
 
 The specification allows at most 512 clocks. The whole-circuit runs of the
-CI run of revision 21e5c54 returned the codes below, beside the carrier's
+CI run of revision d452bda returned the codes below, beside the carrier's
 zero found from fixed-code runs of each corner at idle on the extracted
 core (offset study recorded with revision 10bf87c,
 ``make study-offset CORE=extracted``).
@@ -693,7 +694,8 @@ envelope model fitted at tt, sample 1, are shown below.
 
    Calibration trajectory (codes on the DAC inputs, probes at e - 7 and
    e + 7 included), model with the logic at tt, sample 1 (run folder
-   ``model/tt_sample_1``), CI run of revision 7271b5b (``doc/plots.py trajectory``).
+   ``model/tt_sample_1``), CI run of revision d452bda
+   (``doc/plots.py trajectory``).
 
 6.4 Logic implementation
 ------------------------
@@ -703,7 +705,7 @@ sky130hd and timed at the slow and fast corners with a 5 % derate. The
 specification requires no routing violation and no negative setup or hold
 slack. The table gives the flow's figures and those of the logic bench,
 which runs the RTL of ``gustiq_cal`` against the envelope model, both from
-the CI run of revision 21e5c54.
+the CI run of revision d452bda.
 
 .. list-table:: Logic implementation
    :header-rows: 1
@@ -714,28 +716,28 @@ the CI run of revision 21e5c54.
      - view and run
    * - violations after detailed routing
      - 0 (no DRC error, no antenna net)
-     - flow, CI run of revision 21e5c54
+     - flow, CI run of revision d452bda
    * - worst setup slack, slow and fast corner
      - 0.127 ns and 10.54 ns
-     - flow, CI run of revision 21e5c54
+     - flow, CI run of revision d452bda
    * - worst hold slack, slow and fast corner
      - 0.739 ns and 0.167 ns
-     - flow, CI run of revision 21e5c54
+     - flow, CI run of revision d452bda
    * - standard-cell area after routing
      - 4673 um\ :sup:`2`, 50 % of a 9328 um\ :sup:`2` core
-     - flow, CI run of revision 21e5c54
+     - flow, CI run of revision d452bda
    * - cell area after synthesis
      - 3417 um\ :sup:`2`, 43 % of it in flip-flops
-     - flow, CI run of revision 21e5c54
+     - flow, CI run of revision d452bda
    * - failed checks of the self-checking bench around the model
      - 0 in 62 cases
-     - model with the logic, CI run of revision 21e5c54
+     - model with the logic, CI run of revision d452bda
    * - most clocks to ``cal_done`` in the logic bench
      - 188 at the decision cap, at most 68 in the other 61 cases
-     - model with the logic, CI run of revision 21e5c54
+     - model with the logic, CI run of revision d452bda
    * - outputs still unknown after reset
      - 0
-     - model with the logic, CI run of revision 21e5c54
+     - model with the logic, CI run of revision d452bda
 
 The worst setup path at the slow corner runs from ``cmp`` to
 ``code_i[4]``. Because ``cmp`` settles only after ``latch`` rises at
@@ -756,7 +758,8 @@ The bench does not count a listed miss as a failure.
 
 The carrier leakage is stated as the baseband input offset that would give
 the same carrier, with the I and Q axes combined. The specification asks
-for it before and after trim, with no limit.
+for it before and after trim, with no limit. Typical values are the
+medians of the 40 instances at tt.
 
 .. list-table:: Carrier leakage as an input offset
    :header-rows: 1
@@ -771,17 +774,17 @@ for it before and after trim, with no limit.
    * - offset before trim
      - 40 mismatch instances a corner
      - 0.43
-     - 4.27
+     - 4.34
      - 9.30
      - mV
-     - model, CI run of revision 7271b5b
+     - model, CI run of revision d452bda
    * - offset after trim
      - 40 mismatch instances a corner
      - 0.15
-     - 0.95
+     - 0.89
      - 1.90
      - mV
-     - model, CI run of revision 7271b5b
+     - model, CI run of revision d452bda
 
 The residual carrier of every model instance after trim is plotted below
 by corner against the specification's 40 dB. The worst, 45.7 dB, is
@@ -790,12 +793,13 @@ ss_hot sample 31, and none of the 160 runs ended with cal_fail.
 .. figure:: residual_carrier.png
 
    Residual carrier after calibration, 40 mismatch instances at each
-   corner, model, CI run of revision 7271b5b (``doc/plots.py residual``).
+   corner (rows of ``values.csv`` in the spec folder), model, CI run of
+   revision d452bda (``doc/plots.py residual``).
 
 The whole-circuit runs show the trim on transistors for one pair of
 offsets. With +7.3 mV on I and -22 mV on Q (about +6 and -18 LSB), the
 carrier after calibration was 47.1 to 51.8 dB below the sideband over the
-four corners in the CI run of revision 21e5c54 (section 5.1). Because the
+four corners in the CI run of revision d452bda (section 5.1). Because the
 search runs at idle and the residual counts in transmission, the carrier
 of an offset must not change by more than 0.5 LSB an axis between idle and
 full scale. The offset study
@@ -808,10 +812,10 @@ pending list.
 
 The carrier before trim is the specification's stretch row. It is printed
 and gates nothing, and its limit is 30 dB below the wanted sideband with
-the DAC codes at zero and with mismatch. In the CI run of revision 21e5c54
+the DAC codes at zero and with mismatch. In the CI run of revision d452bda
 the tx bench on the extracted core gave 33.6 dB in the worst of 16 samples
 at tt (sample 8), with a median of 37.4 dB, so the row is met. Without
-mismatch the carrier was 63.7 to 66.1 dB down over the four corners, so
+mismatch the carrier was 63.8 to 66.2 dB down over the four corners, so
 the untrimmed carrier is set by mismatch. By the level plan of the GUSTIQ
 architecture, section 4, the trim covers leakage up to about 23 dB below
 the sideband (24 LSB against 1.2 mA of signal current).
@@ -821,7 +825,7 @@ the sideband (24 LSB against 1.2 mA of signal current).
 
 Besides the image and the carrier, the output carries two products that
 the next stage must tolerate. Both were measured on the output of the tx
-runs in the CI run of revision 21e5c54 (full-scale tone at fbb = 10 MHz,
+runs in the CI run of revision d452bda (full-scale tone at fbb = 10 MHz,
 wanted sideband at LO + fbb) with the project's own tone measurement
 (``doc/plots.py products``, which uses ``benches/spectrum.py``). The tx
 bench records one baseband period after 20 ns, so each figure is taken
@@ -839,20 +843,20 @@ periods of every tone, so no window function is applied.
      - view and run
    * - counter-intermodulation
      - LO - 3 fbb, 1.970 GHz
-     - 49.0 dBc
-     - 43.3 to 51.2 dBc
-     - 48.7 to 49.2 dBc
-     - extracted, CI run of revision 21e5c54
+     - 50.0 dBc
+     - 43.3 to 50.7 dBc
+     - 49.4 to 50.1 dBc
+     - extracted, CI run of revision d452bda
    * - third LO harmonic product
      - 3 LO - fbb, 5.990 GHz
-     - 17.8 dBc
-     - 16.5 to 20.6 dBc
-     - 17.7 to 17.9 dBc
-     - extracted, CI run of revision 21e5c54
+     - 17.9 dBc
+     - 16.6 to 20.6 dBc
+     - 17.8 to 17.9 dBc
+     - extracted, CI run of revision d452bda
 
 The counter-intermodulation is the third-order distortion of the baseband
 path and lies 30 MHz below the LO, inside the band. It is at its worst at
-ss_hot (43.3 dBc) and ss_cold (43.4 dBc), the corners with the smallest
+ss_hot (43.3 dBc) and ss_cold (43.7 dBc), the corners with the smallest
 tail margin in the headroom study. The product at 3 LO - fbb comes from
 the square LO's third harmonic, which the tank attenuates but does not
 remove, so a next stage that is not selective at 6 GHz sees it at about

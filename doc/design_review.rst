@@ -77,9 +77,10 @@ project's working tree, one run a corner unless samples are given.
        counts faults and the analog configuration.
      - A timed whole CI run with per-bench times, in the README.
      - Recorded. The per-bench times and the wall time of the CI run of
-       revision 7271b5b (61 minutes, with the model, agreement,
+       revision d452bda (57 minutes, with the model, agreement,
        logic and flow benches, the analog configuration and four faults)
-       are in the README. One model run costs about 29 s of CPU.
+       are in the README. One model run cost 33.5 s of wall time on
+       average in that run, eight at a time on 8 cores.
    * - R5
      - A detector path that only just resolves 2 dB at -50 dBm lets the
        residual reach -40.0 dBc at tt and -38.9 dBc at ss_hot.
@@ -238,9 +239,11 @@ project's working tree, one run a corner unless samples are given.
      - Met after a third sizing: the detector's bias diode is two
        separate 4 um devices that average their mismatch draws. The
        detector bench (schematic, 16 samples a corner, CI run of revision
-       21e5c54) gives smallest margins of 21.1 mV at tt, 24.2 mV at
-       ss_cold, 5.96 mV at ss_hot and 3.80 mV at ff_hot. The note on the
-       detector margin at ff_hot gives the three sizings.
+       21e5c54) gave smallest margins of 21.1 mV at tt, 24.2 mV at
+       ss_cold, 5.96 mV at ss_hot and 3.80 mV at ff_hot. With its step
+       at 30 ps, the CI run of revision d452bda gives 20.8, 23.5, 5.52
+       and 4.00 mV (ff_hot sample 15). The note on the detector margin
+       at ff_hot gives the three sizings.
    * - V3
      - The DAC's sign switches hung its inner capacitance on one common
        source, so I code +0 against -0 moved the carrier by about 2.4 LSB.
@@ -301,10 +304,13 @@ project's working tree, one run a corner unless samples are given.
        core simulated with its fingers merged, which keeps it as fast as
        the schematic.
      - A clean-clone CI run with per-bench CPU in the README.
-     - Not met, by 64 s. The clean-clone CI run of revision 7271b5b
-       took 61 minutes (3664 s) with the model, agreement, logic and
-       flow benches and four faults; its longest ``top`` run took 2218 s.
-       Verdict of that run: SIGNOFF PASS for gustiq and mixcore, exit 0.
+     - Met on the second try. The clean-clone CI run of revision
+       7271b5b took 61 minutes (3664 s), 64 s over the budget. The steps
+       and spans of tx, detector, idd, top and the agreement sweep were
+       then cut, each checked against that run's figures (note on the CI
+       run time), and the clean-clone CI run of revision d452bda took 57
+       minutes (3392 s), its longest ``top`` run 2278 s. Verdict of both
+       runs: SIGNOFF PASS for gustiq and mixcore, exit 0.
    * - V9
      - Simulation output under ``build/`` was committed.
      - minor
@@ -380,7 +386,7 @@ runs named in its row.
      - CPU of one run at ss_cold, recorded in the note on the model's run
        time.
      - Met: 26.2 s at ss_cold without mismatch beside four other runs;
-       in the CI run of revision 7271b5b the 160 runs took 31.3 s each on average and 40.1 s at the most, eight at a time on 8 cores.
+       in the CI run of revision 7271b5b the 160 runs took 31.3 s each on average and 40.1 s at the most, and in that of revision d452bda 33.5 s and 47.2 s, eight at a time on 8 cores.
    * - M3
      - With a 20 ps maximum step the carrier of a code near the minimum
        depended on the codes before it, by up to 2 dB at ff_hot, and the
@@ -392,7 +398,9 @@ runs named in its row.
      - ``agree`` at every corner.
      - Met: 0.615, 0.293, 0.446 and 0.307 dB at tt, ss_cold, ss_hot and
        ff_hot (CI run of revision 21e5c54). The planted wiring fault was
-       caught in the same run.
+       caught in the same run. With each code held 2.5 ns instead of
+       4 ns, the CI run of revision d452bda gives 0.611 dB at its worst
+       (tt) and 0.286 dB at its best, and the fault was caught again.
    * - M4
      - R5's case: the comparator threshold at the detector row's edge and
        +0.5 LSB of DNL at the MSB, at ss_hot, over the usable leakage.

@@ -23,14 +23,8 @@ smaller carrier.
 
 ## 1 Results
 
-The figures below come from two CI runs (`bash .ci/run` in a fresh clone
-with an empty HOME): the transistor, agreement, logic and flow rows from
-the run of revision 21e5c54, and the model rows and the run times from the
-run of revision 7271b5b. Between the two, only the model bench's
-comparator threshold fit (wider probes, stray decisions allowed) and the
-supply bench's averaging window (one decision cycle instead of two)
-changed. The first run's model bench failed its comparator fit in 11 of
-160 runs, which is why its model rows are not used. The mixer core (`mixcore`, both
+The figures below come from the CI run of revision d452bda (`bash .ci/run`
+in a fresh clone with an empty HOME). The mixer core (`mixcore`, both
 transconductors and both quads) is drawn, and every bench that holds it
 simulates its extraction with parallel fingers merged (see section 5).
 Every other block is simulated from its schematic. Mismatch rows ran
@@ -41,7 +35,7 @@ full characteristics with minimum, typical and maximum over the corners.
 
 | row | limit | worst figure | where | view | status |
 |---|---|---|---|---|---|
-| sideband (tx.sideband_dbm) | at least -22 dBm | -18.23 dBm | ss_hot | extracted core | met |
+| sideband (tx.sideband_dbm) | at least -22 dBm | -18.24 dBm | ss_hot | extracted core | met |
 | sideband_suppression (tx.image_dbc) | at least 30 dB | 39.9 dB | tt, 16 samples | extracted core | met |
 | carrier_before_trim (tx.carrier_dbc), stretch | at least 30 dB | 33.6 dB | tt, 16 samples | extracted core | met |
 | dac_dnl (dac.dnl_lsb) | at most 0.5 LSB | 0.187 LSB | ss_cold, 16 samples | schematic | met |
@@ -53,7 +47,7 @@ full characteristics with minimum, typical and maximum over the corners.
 | residual_carrier (model.residual_dbc) | at least 40 dB | 45.7 dB | ss_hot sample 31 (median 53.0 dB), 40 samples a corner | model | met |
 | settle (model.settle_clocks) | at most 512 clocks | 62 (median 56) clocks | 40 samples a corner | model | met |
 | offset_before_trim, offset_after_trim (model), stated | none | before 0.43 to 9.30 mV (median 4.27), after 0.15 to 1.90 mV (median 0.95) | 40 samples a corner | model | stated |
-| model_agreement (agree.error_db) | at most 1.5 dB | 0.615 dB | tt (0.293 to 0.615 over the corners) | model and extracted core | met |
+| model_agreement (agree.error_db) | at most 1.5 dB | 0.611 dB | tt (0.286 to 0.611 over the corners) | model and extracted core | met |
 | logic_bench (logic.failures) | 0 | 0 of 62 cases, 2 listed misses | tt | model with the logic | met |
 | logic_reset (logic.reset_unknowns) | 0 | 0 | tt | Icarus | met |
 | flow_route (flow.route_violations) | 0 | 0 | routed | sky130hd | met |
@@ -84,7 +78,8 @@ full-scale leakage vector, is met.
 On a fresh machine of this project's kind, one command sets up everything and
 runs the main job, the power-up calibration and transmission of the whole
 circuit on transistors at the typical corner, and prints its figures. It
-takes about 40 minutes on one core:
+takes about 37 minutes on one core (its simulation took 2146 s at revision
+d452bda):
 
     make main
 
@@ -95,7 +90,7 @@ nominal parameters in `model/params`, takes a few seconds:
 
 One command sets up everything and passes the tests (it runs the project's
 tests and the whole sign-off, then prints the pending list), in about
-61 minutes on 8 cores:
+57 minutes on 8 cores:
 
     bash .ci/run
 
@@ -178,28 +173,29 @@ whole-circuit benches 1.35 times slower on a 40 ns slice of `idd` at tt.
 multi-finger devices and keeps every capacitor, and `signoff/gustiq.toml`
 names that netlist as the core's extraction.
 
-The table gives the time of each bench in the CI run of revision 7271b5b,
+The table gives the time of each bench in the CI run of revision d452bda,
 taken from the run folders' file times. Each run is one ngspice thread (a
 command bench runs its simulations one after another) and at most eight
 ran at once on 8 cores, so a run's wall time stands for its CPU time.
 
 | bench | runs | seconds, all runs | seconds, longest run |
 |---|---|---|---|
-| top | 4 | 8366 | 2218 |
-| flow | 1 | 363 | 363 |
-| logic | 1 | 25 | 25 |
-| agree | 4 | 917 | 233 |
-| tx | 20 | 2006 | 122 |
-| model | 160 | 5058 | 40 |
-| detector | 64 | 6134 | 118 |
-| dac | 64 | 232 | 7 |
-| idd | 1 | 225 | 225 |
+| top | 4 | 8556 | 2278 |
+| flow | 1 | 309 | 309 |
+| logic | 1 | 26 | 26 |
+| agree | 4 | 554 | 151 |
+| tx | 20 | 1394 | 84 |
+| model | 160 | 5405 | 48 |
+| detector | 64 | 5910 | 108 |
+| dac | 64 | 220 | 7 |
+| idd | 1 | 180 | 180 |
 
-The whole CI run took 61 minutes (3664 s), just past the project's
-budget of 60; its sign-off of the benches took 3088 s of it, the four
-faults about 7 minutes after them. The model's 160 runs and the detector's
-64 now cost more CPU than the whole-circuit runs, whose longest run was
-37 minutes.
+The whole CI run took 57 minutes (3392 s), within the project's budget of
+60. Its sign-off of the benches took 2977 s, the three faults of gustiq
+304 s after them, and the rest (setup, tests, extraction and the mixcore
+sign-off) 111 s. The run of revision 7271b5b, before the benches' steps
+and spans were cut, took 3664 s (the note on the CI run time gives the
+cuts and their checks).
 
 The whole-circuit bench `top` runs the logic in Icarus through d_cosim,
 applies baseband offsets of about +6 LSB on I and -18 LSB on Q, calibrates

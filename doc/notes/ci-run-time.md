@@ -32,16 +32,29 @@ own figures.
 
 | bench | change | time | figures against the 7271b5b run |
 |---|---|---|---|
-| tx | maximum step 5 ps to 10 ps | 90 s to 65 s (tt sample 9) | sideband, image and carrier within 0.01 dB on tt samples 8 and 9 and ss_hot; 0.6 dB on figures 55 dB or more down |
+| tx | maximum step 5 ps to 10 ps | 90 s to 65 s (tt sample 9) | sideband, image and carrier within 0.01 dB on the worst samples (tt samples 8 and 9) and the sideband within 0.01 dB at ss_hot; in the CI run of revision d452bda the images and carriers of the four corners, 63 dB or more below the sideband, moved by up to 1.5 dB (ss_cold image 77.6 to 76.1 dB) |
 | detector | maximum step 20 ps to 30 ps | about 80 % | held differences 0.11 to 0.43 mV apart on the four samples with the least margin, decisions the same (note on the detector bench's run time) |
 | detector | KLU | 90 % | not usable: ngspice's noise analysis does not run with KLU, so the noise is left out |
 | idd | start-up 200 ns to 100 ns | 350 ns to 250 ns simulated | mean over the cycle from 100 ns 8.828 mA, against 8.830 mA from 200 ns and 8.814 mA from 50 ns |
 | top | transmit one baseband period after 100 ns, not two | 100 ns less a run | carrier within 0.03 dB at every corner, from the run's own waveforms |
 | agree | 2.5 ns a code, not 4 ns | sweep 200 ns to 128 ns | a window ending 2.5 ns after a code change within 0.022 dB of one ending at 4 ns (ss_cold; 0.010 dB at tt), codes above -60 dBm |
 
-Also tried and not taken: tone points of 1.5 ns in the model's vector run
-(full-scale carrier within 0.035 LSB, but the image 3 dB higher, and only
-7 % of that run saved).
+Also tried and not taken:
+
+- Tone points of 1.5 ns in the model's vector run. The full-scale carrier
+  came within 0.035 LSB, but the image read 3 dB higher, and only 7 % of
+  that run would be saved.
+- A detector bench whose decisions start 250 or 300 ns earlier than the
+  logic's (5 or 6 fewer clocks of wait), on copies of the decks of the CI
+  run of revision d452bda with the noise source at zero (ff_hot sample 3,
+  ss_hot sample 11, tt sample 11, ss_cold sample 10). The path had not
+  powered up: the rfamp drew 0.02 to 1.4 mA in the first 150 ns against
+  2.1 to 4.1 mA from 300 to 400 ns, and 10 of the 16 decisions went wrong
+  against none in the full deck. The wait is the circuit's, and the bench
+  keeps it. In the full deck, again without noise, the rfamp's current
+  came within 3 % of its final value 300 ns after the start at ss_cold
+  (sample 10, 2.17 mA) and 200 ns after it at ff_hot (sample 3, 4.14 mA),
+  so the first sample at 400 ns has about two clocks to spare.
 
 ## Fix
 
@@ -51,5 +64,10 @@ and the agreement fault about 310 s.
 
 ## Result
 
-See the README's table of run times for the clean-clone CI run made with
-these settings.
+The clean-clone CI run of revision d452bda, with these settings, took
+3392 s (57 minutes) and passed, SIGNOFF PASS for gustiq and mixcore. Its
+benches took 2977 s against the 2731 s forecast, because each run cost
+more CPU under the full load of 8 runs than in the lighter trials:
+detector 5910 CPU seconds (against 6134 before), model 5405 (5058), top
+8556 (8366), tx 1394 (2006), agree 554 (917), idd 180 (225). The
+agreement fault took 304 s. The README's table gives each bench.

@@ -9,7 +9,7 @@ import sys
 import klayout.lay as lay
 
 PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
-WIDTH, HEIGHT = 420, 800
+WIDTH = 600
 
 
 def main(argv):
@@ -25,7 +25,10 @@ def main(argv):
     view.set_config("text-visible", "false")
     view.max_hier()
     view.zoom_fit()
-    view.save_image(argv[2], WIDTH, HEIGHT)
+
+    box = view.active_cellview().cell.dbbox()
+    height = round(WIDTH * box.height() / box.width())
+    view.save_image(argv[2], WIDTH, height)
     print(f"plot_mixcore: wrote {argv[2]}")
     return 0
 

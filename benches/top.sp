@@ -135,8 +135,8 @@ end
 let settle = floor((tdone - 150n) / 50n + 0.5)
 echo "settle_clocks = $&settle"
 * transmit: 100 ns to settle, then one baseband period. The carrier over
-* that period was within 0.03 dB of the one over the two periods that
-* followed it, at every corner of the CI run of revision 7271b5b.
+* that period was within 0.03 dB of the one over the two periods after the
+* same 100 ns, at every corner of the CI run of revision 7271b5b.
 let tend = tdone + 200n
 set tend_text = "$&tend"
 delete all

@@ -85,8 +85,9 @@ save v(rfp) v(rfn) i(vdd)
 * 20 ns to settle, then one baseband period. A 10 ps maximum step gave
 * the sideband, image and carrier of the 5 ps step to 0.01 dB on the
 * worst samples of the CI run of revision 7271b5b (tt samples 8 and 9),
-* in about 70 % of the time. Figures more than 60 dB below the sideband
-* moved by up to 1.5 dB (CI run of revision d452bda).
+* in about 70 % of the time. Products more than 43 dB below the sideband
+* (images and carriers without mismatch, counter-intermodulation) moved by
+* up to 1.5 dB (CI run of revision d452bda).
 tran 5p 120n 20n 10p
 
 meas tran supply_a avg i(vdd)

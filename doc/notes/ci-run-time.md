@@ -32,7 +32,7 @@ own figures.
 
 | bench | change | time | figures against the 7271b5b run |
 |---|---|---|---|
-| tx | maximum step 5 ps to 10 ps | 90 s to 65 s (tt sample 9) | sideband, image and carrier within 0.01 dB on the worst samples (tt samples 8 and 9) and the sideband within 0.01 dB at ss_hot; in the CI run of revision d452bda the images and carriers of the four corners, 63 dB or more below the sideband, moved by up to 1.5 dB (ss_cold image 77.6 to 76.1 dB) |
+| tx | maximum step 5 ps to 10 ps | 90 s to 65 s (tt sample 9) | sideband, image and carrier within 0.01 dB on the worst samples (tt samples 8 and 9) and the sideband within 0.01 dB at ss_hot; in the CI run of revision d452bda the images and carriers of the four corners, 63 dB or more below the sideband, moved by up to 1.5 dB (ss_cold image 77.6 to 76.1 dB), and the counter-intermodulation, 43 to 51 dB below it, by up to 1.0 dB (tt 49.0 to 50.0 dB) |
 | detector | maximum step 20 ps to 30 ps | about 80 % | held differences 0.11 to 0.43 mV apart on the four samples with the least margin, decisions the same (note on the detector bench's run time) |
 | detector | KLU | 90 % | not usable: ngspice's noise analysis does not run with KLU, so the noise is left out |
 | idd | start-up 200 ns to 100 ns | 350 ns to 250 ns simulated | mean over the cycle from 100 ns 8.828 mA, against 8.830 mA from 200 ns and 8.814 mA from 50 ns |

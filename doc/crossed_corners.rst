@@ -128,7 +128,7 @@ schematic.
 
 No block stopped working and no figure missed its row's limit. The
 closest are the rfamp's gain at ff_hot_low_vdd, 0.6 dB above the 26 dB
-that the plan sets for the locked corners, where the fast devices at low
+of the design target for the locked corners, where the fast devices at low
 supply leave the pairs the least gate overdrive, and the tank, which moves
 to 1.89 GHz with high capacitors, where the sideband is the lowest of
 these runs. No case was added as a row.

@@ -474,8 +474,8 @@ pairs is averaged.
 
 Typical values in this table are the medians of the 16 samples at tt. The
 smallest held difference, 4.00 mV in sample 15 at ff_hot, meets the
-architecture's target of 3 mV (three times the comparator's residual
-offset). The held differences are smallest at the two hot corners, where
+design target of 3 mV (three times the comparator's residual offset,
+design review, section 2). The held differences are smallest at the two hot corners, where
 the rfamp's gain is lowest (28.0 to 30.4 dB), with medians of 8.2 mV at
 ss_hot and 7.5 mV at ff_hot against 26.0 mV at tt. The plot below shows
 the DAC's transfer and DNL at tt.
@@ -816,8 +816,8 @@ the DAC codes at zero and with mismatch. In the CI run of revision d452bda
 the tx bench on the extracted core gave 33.6 dB in the worst of 16 samples
 at tt (sample 8), with a median of 37.4 dB, so the row is met. Without
 mismatch the carrier was 63.8 to 66.2 dB down over the four corners, so
-the untrimmed carrier is set by mismatch. By the level plan of the GUSTIQ
-architecture, section 4, the trim covers leakage up to about 23 dB below
+the untrimmed carrier is set by mismatch. By the level plan (design
+review, section 2), the trim covers leakage up to about 23 dB below
 the sideband (24 LSB against 1.2 mA of signal current).
 
 9 Other output products

@@ -9,17 +9,17 @@ GUSTIQ design review findings
 1 Findings
 ==========
 
-The architecture plan was reviewed before any circuit was designed. The
+The architecture was reviewed before any circuit was designed. The
 first table holds every finding of that review, with the failing case, its
 severity, the fix or the reason for none, the test or run that covers it,
-and where that figure stands now. A second review of the plan followed, and
-its cases that held are in the second table. The whole-circuit runs of the
+and where that figure stands now. A second review of the architecture
+followed, and its cases that held are in the second table. The whole-circuit runs of the
 first cut gave the third, and the review of the first cut the fourth.
 Figures name the run that made them and come from the schematic unless
 marked otherwise. Runs named by revision were made on that revision in the
 project's working tree, one run a corner unless samples are given.
 
-.. list-table:: Findings of the review of the architecture plan
+.. list-table:: Findings of the review of the architecture
    :header-rows: 1
    :widths: 5 28 8 25 17 17
 
@@ -66,7 +66,7 @@ project's working tree, one run a corner unless samples are given.
      - Decisions pipelined at 3 clocks, an 8-clock wait, its own
        ``minutes``, reltol 1e-4, the rate measured on a short slice first.
      - ``top`` at tt and ss_hot, with the run times recorded.
-     - Open against the plan's 20-minute target. The four ``top`` runs in
+     - Open against the 20-minute target of section 2. The four ``top`` runs in
        the CI run of revision 21e5c54 took 1939 to 2180 s each (trtol 7
        and a 10 ps step, M8), inside their 90-minute limit, against 56 to
        61 minutes in the CI run of revision 10bf87c.
@@ -108,15 +108,15 @@ project's working tree, one run a corner unless samples are given.
        6.2 mV, rfamp gain 29.5 to 30.4 dB at 2 GHz.
    * - R7
      - The review took the sideband as 4/pi of the signal current times the
-       load, 6 dB above the plan.
+       load, 6 dB above the level plan.
      - none
      - Not a fault. A centre-tapped load of differential resistance R gives
        R/2 per unit of differential current, so 2/pi of the current times R
        is right.
-     - ``tx`` sideband at tt against the plan's -16.7 dBm.
-     - Confirmed: the tx sideband at tt is -16.57 dBm (schematic, CI run of revision 6cb3834) against the plan's -16.7 dBm.
+     - ``tx`` sideband at tt against the -16.7 dBm of the level plan.
+     - Confirmed: the tx sideband at tt is -16.57 dBm (schematic, CI run of revision 6cb3834) against the -16.7 dBm of the level plan.
 
-.. list-table:: Cases of the second review of the plan
+.. list-table:: Cases of the second review of the architecture
    :header-rows: 1
    :widths: 5 28 8 25 17 17
 
@@ -157,7 +157,8 @@ project's working tree, one run a corner unless samples are given.
        leakage vectors, searches on the first and judges the residual on
        the second; the residual row holds 45.7 dB at its worst (CI run
        of revision 7271b5b). The offset study on the extracted core gives
-       0.65 LSB on I at ss_cold against the plan's 0.5 LSB (V6).
+       0.65 LSB on I at ss_cold against the 0.5 LSB target of section 2
+       (V6).
    * - S3
      - With ``code_q[4]`` tied low in the top level every row still passed,
        because the whole-circuit offset needed under 16 LSB on each axis.
@@ -473,3 +474,86 @@ runs named in its row.
        cause was not found.
      - ``model`` at every corner with 40 samples.
      - Fixed. All 160 model runs of the CI run of revision 7271b5b gave values, worst residual 45.7 dB.
+
+2 Design targets
+================
+
+The targets below are the design's own, set where no row of the
+specification reaches. Each is stated here once, with its reason, and the
+other documents refer to this table. A target is not a row of the
+sign-off. Where one is missed, the miss stands in ``signoff/pending``.
+
+.. list-table:: Design targets
+   :header-rows: 1
+   :widths: 26 22 52
+
+   * - quantity
+     - target
+     - reason
+   * - peak differential signal current
+     - 1.2 mA at full scale
+     - Gives -16.7 dBm of wanted sideband at tt (2/pi of the current into
+       the 86 ohm of coil and next stage, the level plan), 5.3 dB over the
+       sideband row for switching loss and ss_hot.
+   * - DAC LSB
+     - 3.6 uA
+     - 1/333 of the signal current, so one LSB of carrier lies 50.5 dB
+       below the wanted sideband.
+   * - probe step and usable code range
+     - 7 LSB, estimate within -24 to +24
+     - Converged probes sit near -50.2 dBm at the output, where the
+       detector decides, and the probes never leave the DAC's range of
+       -31 to +31.
+   * - residual error budget
+     - 1 LSB dither, 0.2 LSB comparator threshold and 0.25 LSB DNL an
+       axis, 2.05 LSB for both axes
+     - -44.2 dBc at tt and about -43.6 dBc at ss_hot, about 4 dB inside
+       the residual row's 40 dB.
+   * - comparator residual offset
+     - 1 mV after auto-zero, with mismatch
+     - Keeps the decision threshold inside the budget's 0.2 LSB at the
+       converged probes.
+   * - detector held difference, -51 against -49 dBm
+     - at least 3 mV at every corner, with mismatch
+     - Three times the comparator's residual offset, so that the detector
+       row's decisions are set by the carrier.
+   * - rfamp gain at 2 GHz
+     - at least 26 dB at every corner
+     - Lifts the converged probes into the square-law stage's range with
+       the held difference above its target at the hot corners.
+   * - detector levels
+     - det's quiet level, the pre-amplifier's input margin to its ceiling
+       and the cascode's drain-source margin, each at least 50 mV at every
+       corner
+     - A level closer than that to its limit leaves the square law or the
+       pre-amplifier out of its working region at a corner or a sample.
+   * - change of an offset's carrier from idle to full scale
+     - at most 0.5 LSB an axis at every corner
+     - The search runs while the baseband is idle and the residual counts
+       in transmission.
+   * - carrier of DAC code +0 against -0
+     - at most 0.25 LSB
+     - An axis whose optimum lies near zero dithers across the sign.
+   * - DAC cascodes and transconductor tails
+     - cascodes at least 50 mV in saturation at the corner's
+       common-source plateau; tail drain-source voltage at least Vdsat +
+       50 mV over the full-scale cycle
+     - Holds the DAC's DNL and the transconductor's gain over the corners.
+   * - calibration time of the whole circuit
+     - at most 46 clocks at every corner
+     - The product's calibration time, and almost all of the whole-circuit
+       run's CPU. Two-clock decisions and a stop after one reversal at
+       1 LSB reach it.
+   * - CPU of a whole-circuit run
+     - 20 minutes a corner (first cut), since replaced by the CI budget
+     - The whole-circuit runs set CI's length.
+   * - CPU of a model run
+     - 30 s
+     - The residual row runs 160 model instances in CI.
+   * - CI
+     - sign-off main phase at most 0.75 of revision bd188e3's on the same
+       machine; the whole CI within 45 minutes on a machine whose tx runs
+       take at most about 84 s, and within 90 minutes where they take 167
+       to 205 s
+     - CI stops at 120 minutes, and the machines of the project differ in
+       speed by about 2.

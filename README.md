@@ -69,7 +69,8 @@ revision 10bf87c).
 
 One plan target is not met and stands in `signoff/pending`, which CI
 prints: the change of an offset's carrier from idle to full scale is
-0.65 LSB on I at ss_cold on the extracted core against the plan's 0.5 LSB.
+0.65 LSB on I at ss_cold on the extracted core against the design target
+of 0.5 LSB (design review, section 2).
 The residual row of the model, which judges every sample on its
 full-scale leakage vector, is met.
 
@@ -215,7 +216,7 @@ model-r5`; `make flow`):
 | study | what it prints | figures |
 |---|---|---|
 | headroom | plateau of the common sources, tail current, smallest tail margin over a full-scale cycle | tail margin 124, 75, 62 and 193 mV at tt, ss_cold, ss_hot and ff_hot; 1.196 mA a tail at tt (schematic) |
-| offset | change of the carrier of the top bench's offsets from idle to full scale, on each axis, and the carrier's zero | at most 0.44 LSB on the schematic; 0.65 LSB on I at ss_cold on the extracted core, against the plan's 0.5 |
+| offset | change of the carrier of the top bench's offsets from idle to full scale, on each axis, and the carrier's zero | at most 0.44 LSB on the schematic; 0.65 LSB on I at ss_cold on the extracted core, against the target of 0.5 |
 | sign | carrier of DAC code +0 against -0 on each axis | 0.007 LSB at tt and 0.006 LSB at ss_cold on the schematic, 0.003 LSB on the extracted core, against 0.25 |
 | reltol | carrier near its trimmed level at reltol 1e-3 and 1e-4 | above |
 | model-r5 | residual at ss_hot with the comparator threshold at the detector row's edge and +0.5 LSB of DNL at the MSB, 98 leakage cases | worst 40.38 dBc (model, revision 21e5c54), about 2 minutes |

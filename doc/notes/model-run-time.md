@@ -4,7 +4,7 @@
 
 One run of the model bench simulates the blocks of one corner and one
 mismatch sample, fits the envelope model and runs gustiq_cal against it.
-The GUSTIQ architecture, section 7, allows 30 s of CPU a run, because the
+The design target is 30 s of CPU a run, because the
 residual row runs 40 samples at four corners (160 runs) inside the CI's
 time.
 

@@ -1,0 +1,9 @@
+# Results
+
+<!-- tables.py: results -->
+
+old table
+
+<!-- tables.py: end -->
+
+Text after the table.

@@ -140,3 +140,17 @@ def test_datasheet_table_from_rows_and_printed_figures():
     assert "     - -18.24\n     - -16.88\n     - -16.55" in text
     assert "     - 4\n     - 24\n     - 26" in text
     assert "CI run of revision 0000000" in text
+
+
+def test_codes_of_each_corner():
+    values = tables.read_values(os.path.join(SPEC, "values.csv"))
+    lines = tables.codes_table(values, SPEC, "CI run of revision 0000000", markdown=True)
+    assert "| ss_hot | -4, 14 | 40 | 51.8 dB |" in lines
+    assert "| ff_hot | -5, 16 | 41 | 50.8 dB |" in lines
+
+
+def test_codes_without_a_corner_fail():
+    values = tables.read_values(os.path.join(SPEC, "values.csv"))
+    del values["function"]["ss_cold"]
+    with pytest.raises(tables.TableError, match="ss_cold"):
+        tables.codes_table(values, SPEC, "CI run of revision 0000000", markdown=False)

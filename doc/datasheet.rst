@@ -265,100 +265,8 @@ of revision d452bda. The whole-circuit bench transmits one baseband period
 after 100 ns of settling and measures over it, and it runs its transient
 at trtol 7 with a maximum step of 10 ps.
 
-.. list-table:: Transmit path
-   :header-rows: 1
-   :widths: 22 26 8 8 8 6 10 12
-
-   * - parameter
-     - conditions
-     - min
-     - typ
-     - max
-     - unit
-     - specification
-     - view and run
-   * - wanted sideband
-     - four corners
-     - -18.24
-     - -16.88
-     - -16.55
-     - dBm
-     - at least -22
-     - extracted, CI run of revision d452bda
-   * - sideband suppression
-     - four corners
-     - 66.6
-     - 68.3
-     - 76.1
-     - dB
-     -
-     - extracted, CI run of revision d452bda
-   * - sideband suppression
-     - tt, 16 mismatch samples
-     - 39.9
-     - 45.8
-     - 61.4
-     - dB
-     - at least 30
-     - extracted, CI run of revision d452bda
-   * - carrier before trim
-     - four corners
-     - 63.8
-     - 64.3
-     - 66.2
-     - dB
-     -
-     - extracted, CI run of revision d452bda
-   * - carrier before trim
-     - tt, 16 mismatch samples
-     - 33.6
-     - 37.4
-     - 55.0
-     - dB
-     - at least 30 (stretch)
-     - extracted, CI run of revision d452bda
-   * - carrier after calibration
-     - whole circuit with baseband offsets of +7.3 mV (I) and -22 mV (Q),
-       four corners
-     - 47.1
-     - 50.7
-     - 51.8
-     - dB
-     - at least 40
-     - extracted, CI run of revision d452bda
-   * - residual carrier after calibration
-     - 40 mismatch instances a corner
-     - 45.7
-     - 54.1
-     - 74.5
-     - dB
-     - at least 40
-     - model, CI run of revision d452bda
-   * - model against transistors
-     - carrier over I code at the returned Q code, where 6 dB or more
-       above its minimum, four corners
-     - 0.286
-     - 0.611
-     - 0.611
-     - dB
-     - at most 1.5
-     - model and extracted, CI run of revision d452bda
-   * - counter-intermodulation, LO - 3 fbb
-     - four corners
-     - 43.3
-     - 50.0
-     - 50.7
-     - dBc
-     -
-     - extracted, CI run of revision d452bda
-   * - third LO harmonic product, 3 LO - fbb
-     - four corners
-     - 16.6
-     - 17.9
-     - 20.6
-     - dBc
-     -
-     - extracted, CI run of revision d452bda
+.. tables.py: transmit
+.. tables.py: end
 
 Suppression, carrier and the two products are stated in dB below the wanted
 sideband. The agreement bench fits the envelope model at each corner and
@@ -387,90 +295,8 @@ as seeded steps. The gate bias of the detector's pairs is set by two
 4/0.15 diodes in parallel, so that their threshold mismatch against the
 pairs is averaged.
 
-.. list-table:: Calibration DAC and detector path
-   :header-rows: 1
-   :widths: 22 26 8 8 8 6 10 12
-
-   * - parameter
-     - conditions
-     - min
-     - typ
-     - max
-     - unit
-     - specification
-     - view and run
-   * - DAC LSB
-     - 16 samples a corner
-     - 3.14
-     - 3.63
-     - 3.95
-     - uA
-     -
-     - schematic, CI run of revision d452bda
-   * - DAC largest \|DNL\|
-     - 63 codes, 16 samples a corner
-     - 0.009
-     - 0.039
-     - 0.187
-     - LSB
-     - at most 0.5
-     - schematic, CI run of revision d452bda
-   * - DAC largest \|INL\|
-     - endpoint line, 16 samples a corner
-     - 0.006
-     - 0.033
-     - 0.096
-     - LSB
-     -
-     - schematic, CI run of revision d452bda
-   * - DAC monotonic
-     - 16 samples a corner
-     - 1
-     - 1
-     - 1
-     -
-     - 1
-     - schematic, CI run of revision d452bda
-   * - DAC cascode margin over Vdsat
-     - code +31 and -31, 16 samples a corner
-     - 81
-     - 425
-     - 629
-     - mV
-     -
-     - schematic, CI run of revision d452bda
-   * - DAC output capacitance
-     - code +31, 4 GHz, 16 samples a corner
-     - 11.3
-     - 12.5
-     - 13.8
-     - fF
-     -
-     - schematic, CI run of revision d452bda
-   * - correct decisions
-     - -49 against -51 dBm, both orders, 16 samples a corner
-     - 2
-     - 2
-     - 2
-     -
-     - 2
-     - schematic, CI run of revision d452bda
-   * - held difference, smaller decision
-     - 16 samples a corner
-     - 4.00
-     - 26.0
-     - 61.9
-     - mV
-     -
-     - schematic, CI run of revision d452bda
-   * - rfamp gain at 2 GHz
-     - 16 samples a corner
-     - 28.0
-     - 32.4
-     - 34.4
-     - dB
-     -
-     - schematic, CI run of revision d452bda
+.. tables.py: detector
+.. tables.py: end
 
 Typical values in this table are the medians of the 16 samples at tt. The
 smallest held difference, 4.00 mV in sample 15 at ff_hot, meets the
@@ -504,58 +330,8 @@ detector bench in the CI run of revision d452bda. The idd bench averages
 the supply current over one whole decision cycle of 150 ns after 100 ns
 of start-up.
 
-.. list-table:: Supply current
-   :header-rows: 1
-   :widths: 22 26 8 8 8 6 10 12
-
-   * - parameter
-     - conditions
-     - min
-     - typ
-     - max
-     - unit
-     - specification
-     - view and run
-   * - supply current, every block on
-     - tt, DAC at full scale, detector path enabled
-     -
-     - 8.83
-     -
-     - mA
-     - at most 14
-     - extracted, CI run of revision d452bda
-   * - supply current in transmission
-     - four corners, codes zero, detector path off
-     - 4.88
-     - 5.23
-     - 5.54
-     - mA
-     -
-     - extracted, CI run of revision d452bda
-   * - rfamp current, det_en high
-     - 16 samples a corner
-     - 1.93
-     - 3.02
-     - 4.28
-     - mA
-     -
-     - schematic, CI run of revision d452bda
-   * - detector current, det_en high
-     - 16 samples a corner
-     - 0.173
-     - 0.295
-     - 0.469
-     - mA
-     -
-     - schematic, CI run of revision d452bda
-   * - comparator current, det_en high
-     - mean over one decision cycle, 16 samples a corner
-     - 0.089
-     - 0.127
-     - 0.153
-     - mA
-     -
-     - schematic, CI run of revision d452bda
+.. tables.py: supply
+.. tables.py: end
 
 Typical values of the detector path's rows are the medians of the 16
 samples at tt.
@@ -663,29 +439,8 @@ zero found from fixed-code runs of each corner at idle on the extracted
 core (offset study recorded with revision 10bf87c,
 ``make study-offset CORE=extracted``).
 
-.. list-table:: Returned codes of the whole-circuit runs
-   :header-rows: 1
-
-   * - corner
-     - returned I, Q
-     - fixed-code optimum I, Q
-     - clocks
-   * - tt
-     - -4, 16
-     - -4.53, 16.07
-     - 59
-   * - ss_cold
-     - -4, 16
-     - -4.69, 15.98
-     - 59
-   * - ss_hot
-     - -4, 14
-     - -4.31, 14.22
-     - 56
-   * - ff_hot
-     - -4, 16
-     - -4.66, 16.28
-     - 59
+.. tables.py: codes
+.. tables.py: end
 
 The codes against clocks of one calibration, gustiq_cal against the
 envelope model fitted at tt, sample 1, are shown below.
@@ -761,30 +516,8 @@ the same carrier, with the I and Q axes combined. The specification asks
 for it before and after trim, with no limit. Typical values are the
 medians of the 40 instances at tt.
 
-.. list-table:: Carrier leakage as an input offset
-   :header-rows: 1
-
-   * - parameter
-     - conditions
-     - min
-     - typ
-     - max
-     - unit
-     - view
-   * - offset before trim
-     - 40 mismatch instances a corner
-     - 0.43
-     - 4.34
-     - 9.30
-     - mV
-     - model, CI run of revision d452bda
-   * - offset after trim
-     - 40 mismatch instances a corner
-     - 0.15
-     - 0.89
-     - 1.90
-     - mV
-     - model, CI run of revision d452bda
+.. tables.py: offsets
+.. tables.py: end
 
 The residual carrier of every model instance after trim is plotted below
 by corner against the specification's 40 dB. The worst, 45.7 dB, is

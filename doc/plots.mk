@@ -26,3 +26,15 @@ plots-transistor: $(PLOT_DRAW)
 # counter-intermodulation and 3 LO - fbb of the tx run at tt
 products:
 	$(PYTHON) doc/plots.py products $(PLOT_SPEC)/tx/tt
+
+# ------------------------------------------------------------------------
+# Results tables of README and datasheet
+# ------------------------------------------------------------------------
+# e.g. make tables TABLE_RUN="CI run of revision abc1234" PLOT_SPEC=CLONE/build/signoff/gustiq/spec
+TABLE_CORE ?= $(dir $(PLOT_SPEC:%/=%))../mixcore/spec
+
+.PHONY: tables
+
+tables:
+	@test -n "$(TABLE_RUN)" || { echo "tables: name the run with TABLE_RUN"; exit 1; }
+	$(PYTHON) doc/tables.py --spec $(PLOT_SPEC) --core-values $(TABLE_CORE)/values.csv --run "$(TABLE_RUN)"

@@ -307,6 +307,12 @@ DATASHEET = {
          "", "schematic"),
         ("rfamp gain at 2 GHz", "16 samples a corner", "detector.gain_db", "samples", "dB", "", "schematic"),
     ],
+    "offsets": [
+        ("offset before trim", "40 mismatch instances a corner", "row:offset_before_trim", "samples", "mV",
+         "stated", "model"),
+        ("offset after trim", "40 mismatch instances a corner", "row:offset_after_trim", "samples", "mV",
+         "stated", "model"),
+    ],
     "supply": [
         ("supply current, every block on", "tt, DAC at full scale, detector path enabled",
          "row:supply_current", "corners", "mA", "at most 14", "extracted"),

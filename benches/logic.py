@@ -26,7 +26,7 @@ TIMEOUT_CLOCKS  = 600
 HOLD_CLOCKS     = 8
 WAIT_CLOCKS     = 8
 FIRST_PROBE     = 9
-DECISION_CLOCKS = 3
+DECISION_CLOCKS = 2
 DECISION_CAP    = 60
 PROBE           = 7
 CLAMP           = 24
@@ -54,7 +54,9 @@ HOLD_TAU  = 1e-9
 # ------------------------------------------------------------------------
 PERIOD        = 50e-9
 RELEASE       = 110e-9
-RESET_AT      = 40
+# A reset case asserts reset again in this clock, before the shortest
+# search (4 decisions an axis, 25 clocks) can end.
+RESET_AT      = 20
 RESET_CLOCKS  = 3
 EARLY         = 10e-9
 MIDDLE        = 35e-9
@@ -210,11 +212,12 @@ def cmp_source(case):
     if case["mode"] == "stuck1":
         return f"Vcmp cmp 0 {VDD:g}"
     if case["mode"] == "chase":
-        # each value is set halfway through its decision's probe A clock
+        # Each value is set halfway through its decision's probe B clock.
+        # Both axes run through the pattern, so decisions are 2 clocks apart.
         start = first_edge(releases(case)[-1])
         points = [(0.0, 0.0)]
         for index, value in enumerate(CHASE + (1,)):
-            when = start + (FIRST_PROBE - 1 + DECISION_CLOCKS * index) * PERIOD + 25e-9
+            when = start + (FIRST_PROBE + DECISION_CLOCKS * index) * PERIOD + 25e-9
             points += [(when, points[-1][1]), (when + 100e-12, value * VDD)]
         return "Vcmp cmp 0 pwl(" + " ".join(f"{t:.4e} {v:g}" for t, v in points) + ")"
     return "* cmp from the model"
@@ -363,15 +366,30 @@ def clock_samples(times, waves, start):
 
 
 def check_sequence(clocks, max_reports=10):
-    """Result and sequence errors from per-clock samples (clock 1 first)."""
+    """Result and sequence errors from per-clock samples (clock 1 first).
+
+    After the wait every clock is a probe A clock (samp_a in the second
+    half), a probe B clock (samp_b the whole clock, az in the first half)
+    or an idle clock. The clock after each probe B carries the latch in its
+    first half: while both axes run it is the other axis's probe A clock,
+    and once one axis has stopped it is an idle clock with the probe B
+    codes held, after which the same axis is probed again."""
     errors = []
 
     def report(clock, text):
         errors.append(f"clock {clock}: {text}")
 
+    def codes(bits):
+        return (bits["code_i"], bits["code_q"])
+
     done_at = None
-    decisions = 0
-    probe_a = None
+    decisions = idle = abandoned = 0
+    previous = None         # kind of the last clock
+    probe_a = None          # codes of the open decision's probe A
+    probe_b = None          # codes of the last probe B
+    last_axis = None        # axis of the last probe pair
+    single = False          # an idle clock has been seen
+    latched = False         # the last clock carried a latch
     for clock, (early, middle) in enumerate(clocks, 1):
         for when, bits in (("", early), (" mid-clock", middle)):
             unknown = [name for name in OUTPUTS if bits[name] == "x"]
@@ -379,18 +397,19 @@ def check_sequence(clocks, max_reports=10):
                 report(clock, f"unknown{when} {' '.join(unknown)}")
             if bits["negative_zero"]:
                 report(clock, f"negative zero code{when}")
-        if early["latch"] != 0:
-            report(clock, "latch high after the rising edge")
 
         if done_at is None and early["done"] == 1:
             done_at = clock
             final = early
+            if previous == "A" and latched:
+                abandoned += 1
+            elif previous != "idle":
+                report(clock, "cal_done without a latch in the clock before")
         if done_at is not None:
-            for name in ("done", "det_en", "samp_a", "samp_b", "az"):
-                if early[name] != (name == "done"):
-                    report(clock, f"{name} = {early[name]} after cal_done")
-            if middle["latch"] != 0:
-                report(clock, "latch after cal_done")
+            for name in ("done", "det_en", "samp_a", "samp_b", "az", "latch"):
+                for when, bits in (("", early), (" mid-clock", middle)):
+                    if bits[name] != (name == "done"):
+                        report(clock, f"{name}{when} = {bits[name]} after cal_done")
             if any(early[name] != final[name] for name in ("code_i", "code_q", "fail")):
                 report(clock, "result changed after cal_done")
             continue
@@ -399,36 +418,66 @@ def check_sequence(clocks, max_reports=10):
             report(clock, "cal_fail before cal_done")
         if early["det_en"] != 1:
             report(clock, "det_en low during the search")
+        if codes(early) != codes(middle):
+            report(clock, "codes changed mid-clock")
         if clock < FIRST_PROBE:
-            for name in ("samp_a", "samp_b", "az"):
-                if early[name] != 0:
+            for name in ("samp_a", "samp_b", "az", "latch"):
+                if early[name] != 0 or middle[name] != 0:
                     report(clock, f"{name} high during the wait")
-            if middle["latch"] != 0:
-                report(clock, "latch during the wait")
-            if (early["code_i"], early["code_q"]) != (-PROBE, 0):
+            if codes(early) != (-PROBE, 0):
                 report(clock, f"wait codes {early['code_i']} {early['code_q']}, "
                               f"expected {-PROBE} 0")
             continue
 
-        phase = (clock - FIRST_PROBE) % DECISION_CLOCKS
-        for name, wanted in (("samp_a", phase == 0), ("samp_b", phase == 1), ("az", phase == 1)):
-            if early[name] != wanted:
-                report(clock, f"{name} = {early[name]}, expected {int(wanted)}")
-        if middle["latch"] != (phase == 2):
-            report(clock, f"latch mid-clock = {middle['latch']}, expected {int(phase == 2)}")
-        decisions += middle["latch"] == 1
+        # kind of clock, from the sequence so far and samp_a
+        if previous == "B":
+            kind = "A" if middle["samp_a"] == 1 else "idle"
+            if kind == "A" and single:
+                report(clock, "probe A without an idle clock after an axis stopped")
+        elif previous == "A":
+            kind = "B"
+        else:
+            kind = "A"
 
-        if phase == 0:
-            probe_a = (early["code_i"], early["code_q"])
-        elif phase == 1 and probe_a is not None and None not in probe_a:
-            step_i = early["code_i"] - probe_a[0]
-            step_q = early["code_q"] - probe_a[1]
+        # each strobe high in its half and low in the other
+        wanted = {"samp_a": (0, kind == "A"),
+                  "samp_b": (kind == "B", kind == "B"),
+                  "az":     (kind == "B", 0),
+                  "latch":  (previous == "B", 0)}
+        for name, (first, second) in wanted.items():
+            if early[name] != first:
+                report(clock, f"{name} = {early[name]} in the first half, expected {int(first)}")
+            if middle[name] != second:
+                report(clock, f"{name} = {middle[name]} in the second half, expected {int(second)}")
+        latched = early["latch"] == 1
+        decisions += latched
+
+        if kind == "idle":
+            idle += 1
+            single = True
+            if probe_b is not None and codes(early) != probe_b:
+                report(clock, f"idle clock codes {codes(early)}, expected the probe B codes {probe_b}")
+        elif kind == "A":
+            probe_a = codes(early)
+        elif None not in probe_a and None not in codes(early):
+            probe_b = codes(early)
+            step_i = probe_b[0] - probe_a[0]
+            step_q = probe_b[1] - probe_a[1]
             if sorted((step_i, step_q)) != [0, 2 * PROBE]:
-                report(clock, f"probe pair A {probe_a}, B {early['code_i'], early['code_q']}")
-            elif clock == FIRST_PROBE + 1 and step_i == 0:
-                report(clock, "first decision not on I")
+                report(clock, f"probe pair A {probe_a}, B {probe_b}")
+            else:
+                axis = "i" if step_i else "q"
+                if last_axis is None and axis != "i":
+                    report(clock, "first decision not on I")
+                elif last_axis is not None and single and axis != last_axis:
+                    report(clock, "axis changed after an idle clock")
+                elif last_axis is not None and not single and axis == last_axis:
+                    report(clock, "axis repeated without an idle clock")
+                last_axis = axis
+        previous = kind
 
-    result = {"done": done_at is not None, "decisions": decisions, "errors": len(errors)}
+    result = {"done": done_at is not None, "decisions": decisions, "idle": idle,
+              "abandoned": abandoned, "errors": len(errors)}
     if done_at is not None:
         result.update(settle=done_at - 1, fail=final["fail"],
                       est_i=final["code_i"], est_q=final["code_q"])
@@ -449,10 +498,14 @@ def judge(case, result):
         return problems + [f"no cal_done within {TIMEOUT_CLOCKS} clocks"]
 
     settle, decisions = result["settle"], result["decisions"]
+    idle, abandoned = result["idle"], result["abandoned"]
     if settle > SETTLE_LIMIT:
         problems.append(f"settle {settle} clocks over {SETTLE_LIMIT}")
-    if settle != WAIT_CLOCKS + DECISION_CLOCKS * decisions:
-        problems.append(f"settle {settle} does not fit {decisions} decisions")
+    if settle != WAIT_CLOCKS + DECISION_CLOCKS * decisions + idle + abandoned:
+        problems.append(f"settle {settle} does not fit {decisions} decisions, "
+                        f"{idle} idle clocks and {abandoned} abandoned probes")
+    if abandoned and decisions != DECISION_CAP:
+        problems.append(f"a probe abandoned after {decisions} decisions, below the cap")
     if case["end"] == "cap" and decisions != DECISION_CAP:
         problems.append(f"ended after {decisions} decisions, not at the cap")
     if case["end"] == "search" and decisions >= DECISION_CAP:
@@ -563,6 +616,7 @@ def describe(result):
     residual = result.get("residual")
     text = f"{residual:5.2f}" if residual is not None else "    -"
     return (f"settle {result['settle']:4d}  decisions {result['decisions']:2d}  "
+            f"idle {result['idle']:2d}  "
             f"fail {result['fail']}  est {result['est_i']!s:>3} {result['est_q']!s:>3}  "
             f"residual {text}")
 

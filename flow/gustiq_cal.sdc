@@ -17,10 +17,10 @@ set_timing_derate -late  1.05
 # ------------------------------------------------------------------------
 # Inputs
 # ------------------------------------------------------------------------
-# cmp settles inside DECIDE, after latch rises at mid-clock, so it takes
-# most of the period. rst_n comes from outside the modulator.
+# latch rises with the clock edge, cmp is valid 10 ns later and is taken
+# at the next rising edge. rst_n comes from outside the modulator.
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [get_ports {cmp rst_n}]
-set_input_delay -clock clk -max 35.0 [get_ports cmp]
+set_input_delay -clock clk -max 10.0 [get_ports cmp]
 set_input_delay -clock clk -min 0.0  [get_ports cmp]
 set_input_delay -clock clk -max 10.0 [get_ports rst_n]
 set_input_delay -clock clk -min 0.0  [get_ports rst_n]

@@ -17,8 +17,8 @@ HEADER = "# name mode oi oq offset fail final_i final_q end\n"
 INTERIOR = {"name": "a", "mode": "model", "oi": 6.0, "oq": -18.0, "offset": 0.0,
             "fail": 0, "final_i": 6.0, "final_q": -18.0, "end": "search"}
 
-GOOD = {"done": True, "settle": 59, "decisions": 17, "fail": 0,
-        "est_i": 5, "est_q": -18, "errors": 0, "residual": 1.0}
+GOOD = {"done": True, "settle": 44, "decisions": 15, "idle": 6, "abandoned": 0,
+        "fail": 0, "est_i": 5, "est_q": -18, "errors": 0, "residual": 1.0}
 
 
 # ------------------------------------------------------------------------
@@ -101,12 +101,12 @@ def test_comparator_source_follows_mode():
     assert "Vcmp" not in model and "latch cmp car_x" in model
 
 
-def test_chase_pattern_is_set_inside_probe_a():
+def test_chase_pattern_is_set_inside_probe_b():
     source = logic.cmp_source({**INTERIOR, "mode": "chase"})
     words = source.split("pwl(")[1].rstrip(")").split()
     points = list(zip(map(float, words[::2]), map(float, words[1::2])))
-    # first change halfway through clock 9 after the edge at 150 ns
-    assert points[1] == (pytest.approx(150e-9 + 8 * 50e-9 + 25e-9), 0.0)
+    # first change halfway through clock 10 after the edge at 150 ns
+    assert points[1] == (pytest.approx(150e-9 + 9 * 50e-9 + 25e-9), 0.0)
     assert points[-1][1] == 1.8
     assert all(b[0] > a[0] for a, b in zip(points, points[1:]))
 
@@ -115,7 +115,7 @@ def test_reset_case_asserts_reset_again():
     case = {**INTERIOR, "mode": "reset"}
     first, again = logic.releases(case)
     assert first == pytest.approx(110e-9)
-    assert again == pytest.approx(150e-9 + 39 * 50e-9 + 20e-9 + 140e-9)
+    assert again == pytest.approx(150e-9 + 19 * 50e-9 + 20e-9 + 140e-9)
     assert logic.reset_source(case).count(" 0 ") >= 3
 
 
@@ -169,35 +169,55 @@ def test_sign_and_magnitude():
 # Sequence checks
 # ------------------------------------------------------------------------
 
-def search(estimates, final, fail=0, hold=4):
-    """Per-clock samples of a search whose decisions see the given
-    estimates, I first, then cal_done with the final codes."""
-    def probe(index, offset):
-        est_i, est_q = estimates[index]
-        return (est_i + offset, est_q) if index % 2 == 0 else (est_i, est_q + offset)
+def search(decisions, final, fail=0, hold=4, abandon=False):
+    """Per-clock samples of a search, then cal_done with the final codes.
+    Each decision is an axis and the estimates that its probes see. The
+    clock after probe B carries the latch and is the next decision's probe
+    A when the axis changes, and an idle clock otherwise."""
+    def probe(axis, est_i, est_q, offset):
+        return (est_i + offset, est_q) if axis == "i" else (est_i, est_q + offset)
 
     clocks = [(bits_of(-7, 0, det_en=1), bits_of(-7, 0, det_en=1)) for _ in range(8)]
-    for index in range(len(estimates)):
-        a, b = probe(index, -7), probe(index, 7)
-        following = probe(index + 1, -7) if index + 1 < len(estimates) else b
-        clocks.append((bits_of(*a, det_en=1, samp_a=1), bits_of(*a, det_en=1, samp_a=1)))
-        clocks.append((bits_of(*b, det_en=1, samp_b=1, az=1),
-                       bits_of(*b, det_en=1, samp_b=1, az=1)))
-        clocks.append((bits_of(*following, det_en=1), bits_of(*following, det_en=1, latch=1)))
+    latch = 0
+    for index, (axis, est_i, est_q) in enumerate(decisions):
+        a, b = probe(axis, est_i, est_q, -7), probe(axis, est_i, est_q, 7)
+        clocks.append((bits_of(*a, det_en=1, latch=latch), bits_of(*a, det_en=1, samp_a=1)))
+        clocks.append((bits_of(*b, det_en=1, samp_b=1, az=1), bits_of(*b, det_en=1, samp_b=1)))
+        following = decisions[index + 1][0] if index + 1 < len(decisions) else None
+        if following == axis or (following is None and not abandon):
+            clocks.append((bits_of(*b, det_en=1, latch=1), bits_of(*b, det_en=1)))
+            latch = 0
+        else:
+            latch = 1
+    if abandon:
+        axis, est_i, est_q = decisions[-1]
+        other = probe("q" if axis == "i" else "i", est_i, est_q, -7)
+        clocks.append((bits_of(*other, det_en=1, latch=1), bits_of(*other, det_en=1, samp_a=1)))
     for _ in range(hold):
         done = bits_of(*final, done=1, fail=fail)
         clocks.append((done, done))
     return clocks
 
 
-GOOD_SEARCH = search([(0, 0), (-8, 0), (-8, -8), (-4, -8)], (-6, -4))
+# Both axes alternate for four decisions, then Q runs alone: clock 9 is I's
+# probe A, 15 and 16 Q's last pair with both running, 17 the first idle
+# clock, 23 the last and 24 the first clock with cal_done.
+GOOD_SEARCH = search([("i", 0, 0), ("q", -8, 0), ("i", -8, -8), ("q", -4, -8),
+                      ("q", -4, -4), ("q", -4, -6)], (-4, -5))
 
 
 def test_good_sequence_gives_result():
     result, errors = logic.check_sequence(GOOD_SEARCH)
     assert errors == []
-    assert result == {"done": True, "decisions": 4, "errors": 0, "settle": 20,
-                      "fail": 0, "est_i": -6, "est_q": -4}
+    assert result == {"done": True, "decisions": 6, "idle": 3, "abandoned": 0,
+                      "errors": 0, "settle": 23, "fail": 0, "est_i": -4, "est_q": -5}
+
+
+def test_search_ended_at_the_cap_counts_its_abandoned_probe():
+    clocks = search([("i", 0, 0), ("q", 0, 0), ("i", 0, 0)], (0, 0), abandon=True)
+    result, errors = logic.check_sequence(clocks)
+    assert errors == []
+    assert (result["decisions"], result["idle"], result["abandoned"], result["settle"]) == (3, 0, 1, 15)
 
 
 def tamper(clock, column, **flags):
@@ -209,18 +229,26 @@ def tamper(clock, column, **flags):
 
 
 @pytest.mark.parametrize("clocks, words", [
-    (tamper(11, 1, latch=0), "latch mid-clock"),
-    (tamper(12, 1, latch=1), "latch mid-clock"),
-    (tamper(9, 0, samp_a=0), "samp_a = 0"),
-    (tamper(10, 0, az=0), "az = 0"),
+    (tamper(11, 0, latch=0), "latch = 0 in the first half"),
+    (tamper(11, 1, latch=1), "latch = 1 in the second half"),
+    (tamper(12, 0, latch=1), "latch = 1 in the first half"),
+    (tamper(17, 0, latch=0), "latch = 0 in the first half"),
+    (tamper(9, 1, samp_a=0), "samp_a = 0 in the second half"),
+    (tamper(9, 0, samp_a=1), "samp_a = 1 in the first half"),
+    (tamper(10, 1, samp_b=0), "samp_b = 0 in the second half"),
+    (tamper(10, 0, az=0), "az = 0 in the first half"),
+    (tamper(10, 1, az=1), "az = 1 in the second half"),
     (tamper(5, 0, samp_b=1), "samp_b high during the wait"),
+    (tamper(5, 1, latch=1), "latch high during the wait"),
     (tamper(3, 0, det_en=0), "det_en low"),
     (tamper(6, 0, fail=1), "cal_fail before cal_done"),
-    (tamper(11, 0, latch=1), "latch high after the rising edge"),
     (tamper(14, 0, samp_a="x"), "unknown samp_a"),
-    (tamper(23, 0, fail=1), "result changed"),
-    (tamper(23, 0, det_en=1), "det_en = 1 after cal_done"),
+    (tamper(25, 0, fail=1), "result changed"),
+    (tamper(25, 0, det_en=1), "det_en = 1 after cal_done"),
+    (tamper(25, 1, latch=1), "latch mid-clock = 1 after cal_done"),
     (tamper(10, 0, ci3=1), "probe pair"),
+    (tamper(10, 1, ci3=1), "codes changed mid-clock"),
+    (tamper(17, 0, ci0=1), "idle clock codes"),
     (tamper(4, 0, cq1=1), "wait codes"),
     (tamper(3, 0, cq5=1), "negative zero"),
 ])
@@ -230,10 +258,33 @@ def test_each_sequence_fault_is_named(clocks, words):
 
 
 def test_first_decision_on_q_is_caught():
-    clocks = search([(0, 0), (0, 0)], (0, 0))
-    swapped = search([(0, 0), (0, 0), (0, 0)], (0, 0))[11:]
-    result, errors = logic.check_sequence(clocks[:8] + swapped)
+    clocks = search([("q", 0, 0), ("i", 0, 0)], (0, 0))
+    result, errors = logic.check_sequence(clocks)
     assert any("first decision not on I" in error for error in errors), errors
+
+
+def test_axis_order_is_checked():
+    # I twice with no idle clock between
+    repeated = search([("i", 0, 0), ("i", 8, 0), ("q", 8, 0)], (0, 0))
+    result, errors = logic.check_sequence(repeated[:10] + repeated[11:])
+    assert any("axis repeated without an idle clock" in error for error in errors), errors
+
+    # Q again after an idle clock on I
+    changed = search([("i", 0, 0), ("q", 0, 0), ("q", 0, 8), ("i", 0, 8)], (0, 0))
+    result, errors = logic.check_sequence(changed)
+    assert any("axis changed after an idle clock" in error for error in errors), errors
+
+
+def test_missing_idle_clock_after_a_stop_is_caught():
+    clocks = search([("i", 0, 0), ("q", 0, 0), ("q", 0, 8), ("q", 0, 4)], (0, 0))
+    result, errors = logic.check_sequence(clocks[:15] + clocks[16:])
+    assert any("without an idle clock after an axis stopped" in error for error in errors), errors
+
+
+def test_done_without_latch_is_caught():
+    clocks = GOOD_SEARCH[:22] + GOOD_SEARCH[23:]
+    result, errors = logic.check_sequence(clocks)
+    assert any("cal_done without a latch" in error for error in errors), errors
 
 
 def test_search_without_done_has_no_result():
@@ -253,8 +304,11 @@ def test_good_result_passes():
     ({"errors": 2}, "sequence errors"),
     ({"done": False}, "no cal_done"),
     ({"settle": 515, "decisions": 169}, "over 512"),
-    ({"settle": 60}, "does not fit"),
-    ({"settle": 188, "decisions": 60}, "cap"),
+    ({"settle": 45}, "does not fit"),
+    ({"idle": 5}, "does not fit"),
+    ({"decisions": 16}, "does not fit"),
+    ({"abandoned": 1, "settle": 45}, "below the cap"),
+    ({"settle": 128, "decisions": 60, "idle": 0}, "cap"),
     ({"fail": 1}, "cal_fail 1"),
     ({"est_i": 8}, "final I"),
     ({"est_q": -16}, "final Q"),
@@ -284,7 +338,8 @@ def test_residual_judged_only_inside_range():
 
 def test_cap_case_needs_the_cap():
     case = {**INTERIOR, "end": "cap", "final_i": None, "final_q": None, "mode": "chase"}
-    assert logic.judge(case, {**GOOD, "settle": 188, "decisions": 60}) == []
+    capped = {**GOOD, "settle": 129, "decisions": 60, "idle": 0, "abandoned": 1}
+    assert logic.judge(case, capped) == []
     assert logic.judge(case, GOOD) != []
 
 

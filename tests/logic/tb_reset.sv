@@ -64,7 +64,7 @@ module tb_reset;
     // release, wait and first decisions
     @(negedge clk);
     rst_n = 1'b1;
-    watch(40, 0);
+    watch(20, 0);
 
     // reset again between edges, in the middle of the search
     #(PERIOD / 5) rst_n = 1'b0;

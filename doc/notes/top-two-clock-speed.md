@@ -11,7 +11,7 @@ Two copies of the `top` deck at tt (extracted core, every other block from its s
 | three-clock, bd188e3 | 582.2 s | 213.7 s | 1.068 s | 33630 |
 | two-clock | 561.8 s | 214.1 s | 1.070 s | 33636 |
 
-The ratio is 1.002, and the two runs took the same time points within 0.02 %. An earlier pair of the same decks, run together under a heavier load, took 911.1 s and 950.0 s to 750 ns with the same time points to 550 ns. The two identical halves thus differed by 6.6 % in CPU, which is the noise of a single comparison on this machine.
+The ratio is 1.002, and the two runs took the same time points within 0.02 %. The first 550 ns, the same work on both, took CPU 3.6 % apart, and an earlier pair of the same decks under a heavier load took 911.1 s and 950.0 s to 750 ns, 4.3 % apart. That is the noise of a single comparison on this machine.
 
 ## Whole runs
 

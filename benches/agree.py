@@ -13,8 +13,8 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 
 import model  # noqa: E402
-from extract import (Code, ExtractError, Timeline, agreement_error, carrier, code_drive,  # noqa: E402
-                     dbm, drive_text, read_wrdata, window_phasor, write_params)
+from extract import (ExtractError, Timeline, agreement_error, code_drive, dbm, drive_text,  # noqa: E402
+                     read_wrdata, window_phasor, write_params)
 
 # the top bench's baseband offsets
 OFFSET_I = 7.3e-3
@@ -58,14 +58,37 @@ def transistor_sweep(bench, code_q):
     return levels
 
 
+def model_sweep(bench, params, code_q):
+    """The same codes through the compiled envelope model, the offsets on
+    its baseband inputs; the carrier node is read at the end of each
+    transistor window."""
+    timeline = sweep_timeline(bench.vdd, code_q)
+    folder = os.path.join(bench.directory, "model_sweep")
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, "model_card.spice"), "w") as handle:
+        handle.write(model.model_card(params))
+    folder, _ = bench.simulate("model_sweep.sp", "model_sweep",
+                               {"TSTOP": f"{timeline.end():.6g}", "VDD": bench.vdd, "OSDI": model.OSDI,
+                                "OFFI": OFFSET_I, "OFFQ": OFFSET_Q},
+                               drive_text(timeline))
+    record = read_wrdata(os.path.join(folder, "sweep_model_out.txt"), ["v(car_x)", "v(car_y)"])
+    levels = []
+    for k in range(len(CODES)):
+        _, stop = timeline.window(f"code{k}")
+        vector = complex(np.interp(stop, record["time"], record["v(car_x)"]),
+                         np.interp(stop, record["time"], record["v(car_y)"]))
+        levels.append(dbm(abs(vector)))
+    return levels
+
+
 def main():
     try:
         bench = model.environment()
-        params, _, _ = model.extract(bench, OFFSET_I, OFFSET_Q)
-        result = model.calibrate(bench, params)
+        params, _, _ = model.extract(bench)
+        result = model.calibrate(bench, params, OFFSET_I, OFFSET_Q)
         code_q = result["code_q"]
         transistor = transistor_sweep(bench, code_q)
-        predicted = [dbm(abs(carrier(params, Code.of(code), code_q))) for code in CODES]
+        predicted = model_sweep(bench, params, code_q)
         error, worst, compared = agreement_error(transistor, predicted)
     except ExtractError as failure:
         print(f"agree: {failure}", file=sys.stderr)

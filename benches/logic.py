@@ -160,9 +160,9 @@ def threshold(offset_lsb):
 
 def model_card(case):
     # The DAC puts +-2^b LSB on x for I and on y for Q, and the leakage
-    # cancels the DAC at the case's optimum.
-    values = {"sideband": SIDEBAND, "gain_i": 0.164, "gain_q": 0.164,
-              "leak_x": -case["oi"] * LSB, "leak_y": -case["oq"] * LSB,
+    # cancels the DAC at the case's optimum. A knee of 1 V^2 keeps the law
+    # linear in power over the probes.
+    values = {"leak_x": -case["oi"] * LSB, "leak_y": -case["oq"] * LSB,
               "fs_leak_x": -case["oi"] * LSB, "fs_leak_y": -case["oq"] * LSB}
     for axis, along in (("i", "x"), ("q", "y")):
         for sign, factor in (("pos", 1), ("neg", -1)):
@@ -172,7 +172,7 @@ def model_card(case):
                     values[f"dac_{axis}_{sign}_b{bit}_{component}"] = size
         values[f"dac_{axis}_neg_zero_x"] = 0.0
         values[f"dac_{axis}_neg_zero_y"] = 0.0
-    values.update(det_zero=DET_ZERO, det_gain=DET_GAIN, det_gain2=0.0, det_tau=DET_TAU,
+    values.update(det_zero=DET_ZERO, det_span=-DET_GAIN, det_knee=1.0, det_shape=1.0, det_tau=DET_TAU,
                   hold_tau=HOLD_TAU, cmp_threshold=threshold(case["offset"]))
     # ngspice drops an OSDI parameter written against an opening
     # parenthesis, so the card has none.
@@ -236,8 +236,8 @@ Vclk  clk 0 pulse(0 {VDD:g} 0 100p 100p 24.9n 50n)
 {reset_source(case)}
 {cmp_source(case)}
 
-Nmodel vdd 0 ci0 ci1 ci2 ci3 ci4 ci5 cq0 cq1 cq2 cq3 cq4 cq5
-+ samp_a samp_b az latch {model_cmp} car_x car_y fs_x fs_y det hold_a hold_b envelope
+Nmodel vdd 0 0 0 0 0 ci0 ci1 ci2 ci3 ci4 ci5 cq0 cq1 cq2 cq3 cq4 cq5
++ samp_a samp_b az latch {model_cmp} car_x car_y det hold_a hold_b envelope
 Rfree  cmp_free 0 1Meg
 
 * port lists run from the vector's top bit down

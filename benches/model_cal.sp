@@ -2,14 +2,17 @@
 * ------------------------------------------------------------------------
 * model_cal.sp   gustiq_cal in Icarus, envelope model in Verilog-A
 * ------------------------------------------------------------------------
-* benches/model.py fills the @ fields: the supply, the Icarus image and
-* the model card with the fitted parameters.
+* benches/model.py fills the @ fields: the supply, the Icarus image, the
+* baseband offsets and one period of the full-scale tone, and writes the
+* model card with the fitted parameters.
 
 .param vdd  = @VDD@
 .param trst = 110n
+.param offi = @OFFI@
+.param offq = @OFFQ@
 
-Nmodel vdd 0 ci0 ci1 ci2 ci3 ci4 ci5 cq0 cq1 cq2 cq3 cq4 cq5
-+ samp_a samp_b az latch cmp car_x car_y fs_x fs_y det hold_a hold_b envelope
+Nmodel vdd 0 bip bin bqp bqn ci0 ci1 ci2 ci3 ci4 ci5 cq0 cq1 cq2 cq3 cq4 cq5
++ samp_a samp_b az latch cmp car_x car_y det hold_a hold_b envelope
 .include model_card.spice
 
 Vdd    vdd 0 {vdd}
@@ -19,6 +22,22 @@ Vdd    vdd 0 {vdd}
 * ------------------------------------------------------------------------
 Vclk   clk 0 pulse(0 {vdd} 0 100p 100p 24.9n 50n)
 Vrst   rst_n 0 pwl(0 0 {trst} 0 {trst+100p} {vdd})
+
+* ------------------------------------------------------------------------
+* Baseband
+* ------------------------------------------------------------------------
+* The offsets hold throughout. The SSB tone starts about 7 ns after
+* cal_done rises, once the gate has crossed half the supply, so that the
+* idle carrier at the returned codes can be read first. The tone's corners
+* are breakpoints, so the carrier nodes are exact between them.
+Vtonei tone_i 0 pwl(@TONEI@) r=0
+Vtoneq tone_q 0 pwl(@TONEQ@) r=0
+Rgate  done_o gate 1k
+Cgate  gate 0 10p
+Bbip   bip 0 V = (offi + v(tone_i) * u(v(gate) - vdd/2)) / 2
+Bbin   bin 0 V = -(offi + v(tone_i) * u(v(gate) - vdd/2)) / 2
+Bbqp   bqp 0 V = (offq + v(tone_q) * u(v(gate) - vdd/2)) / 2
+Bbqn   bqn 0 V = -(offq + v(tone_q) * u(v(gate) - vdd/2)) / 2
 
 * ------------------------------------------------------------------------
 * Calibration logic in Icarus
@@ -62,21 +81,21 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-save v(clk) v(done_o) v(fail_o) v(fs_x) v(fs_y) v(car_x) v(car_y)
+save v(clk) v(done_o) v(fail_o) v(latch_o) v(car_x) v(car_y)
 + v(ci0_o) v(ci1_o) v(ci2_o) v(ci3_o) v(ci4_o) v(ci5_o)
 + v(cq0_o) v(cq1_o) v(cq2_o) v(cq3_o) v(cq4_o) v(cq5_o)
 
-* calibrate, stopping 100 ns after cal_done rises
+* calibrate, then one period of the tone from 20 ns after cal_done
 stop when v(done_o) > 0.9
 tran 1n 12u 0 1n
 let tdone = time[length(time) - 1]
-let tend  = tdone + 100n
+let tend  = tdone + 125n
 set tend_text = "$&tend"
 delete all
 stop when time > $tend_text
 resume
 echo "tdone = $&tdone"
-wrdata cal_out.txt v(clk) v(done_o) v(fail_o) v(fs_x) v(fs_y) v(car_x) v(car_y)
+wrdata cal_out.txt v(clk) v(done_o) v(fail_o) v(latch_o) v(car_x) v(car_y)
 + v(ci0_o) v(ci1_o) v(ci2_o) v(ci3_o) v(ci4_o) v(ci5_o)
 + v(cq0_o) v(cq1_o) v(cq2_o) v(cq3_o) v(cq4_o) v(cq5_o)
 .endc

@@ -4,7 +4,7 @@
 * ------------------------------------------------------------------------
 * benches/model.py fills the @ fields and writes drive.spice with the
 * carrier current and the detector timing, and common.spice with the
-* quads' common-mode current of the corner from the detector bench.
+* quads' common-mode current measured in the same sample's vector run.
 
 .include @HEADER@
 .include @NETLIST@
@@ -44,8 +44,8 @@ XLcmp  ibcmp  ibcmp  0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58
 * ------------------------------------------------------------------------
 * Output resistance and drain capacitance of the two switching quads, the
 * detector bench's estimates. The carrier is the differential current
-* v(carrier) in amps peak, its phase taken from the I LO's rising edge as
-* the common-mode phases are.
+* v(carrier) in amps peak. The common-mode phases are those of the vector
+* run, whose LO starts at time zero.
 Rsp    rfp 0 5k
 Rsn    rfn 0 5k
 Cqp    rfp 0 100f
@@ -69,9 +69,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-save v(rfp) v(rfn) v(hold_a) v(hold_b)
+save v(rfp) v(rfn) v(hold_a) v(xdet.dum)
 tran @TMAX@ @TSTOP@ 0 @TMAX@
-wrdata law_out.txt v(rfp) v(rfn) v(hold_a) v(hold_b)
+wrdata law_out.txt v(rfp) v(rfn) v(hold_a) v(xdet.dum)
 .endc
 
 .end

@@ -14,8 +14,8 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 
 import model  # noqa: E402
-from extract import (ExtractError, carrier, dac_carrier, offset_mv, read_params,  # noqa: E402
-                     residual_dbc, write_params, peak_from_dbm)
+from extract import (ExtractError, dac_carrier, law_value, peak_from_dbm, read_params,  # noqa: E402
+                     write_params)
 
 CORNERS = {"tt": 1.8, "ss_cold": 1.62, "ss_hot": 1.62, "ff_hot": 1.98}
 PARAMS  = os.path.join(ROOT, "model", "params")
@@ -23,6 +23,9 @@ BUILD   = os.path.join(ROOT, "build", "model")
 
 # leakage grid of the R5 case, in LSB along each axis's own DAC direction
 R5_GRID = (-23.0, -15.5, -7.3, 0.4, 8.6, 16.2, 23.0)
+
+CLAMP        = 24
+DECISION_CAP = 60
 
 
 def calibrate(folder, params, vdd):
@@ -50,20 +53,30 @@ def quick():
     for corner, vdd in CORNERS.items():
         params = read_params(os.path.join(PARAMS, f"{corner}.txt"))
         result = calibrate(os.path.join(BUILD, "quick", corner), params, vdd)
-        before = complex(params["leak_x"], params["leak_y"])
-        after = carrier(params, result["code_i"], result["code_q"])
-        print(f"{corner:<8} {residual_dbc(params['sideband'], result['full']):12.2f} {result['settle']:6d} "
-              f"{result['code_i'].value:6d} {result['code_q'].value:6d} {offset_mv(params, before):9.3f} "
-              f"{offset_mv(params, after):8.3f} {result['cal_fail']:4d}")
+        print(f"{corner:<8} {result['residual_dbc']:12.2f} {result['settle']:6d} "
+              f"{result['code_i'].value:6d} {result['code_q'].value:6d} {result['offset_before_mv']:9.3f} "
+              f"{result['offset_after_mv']:8.3f} {result['cal_fail']:4d}")
 
 
 def edge_threshold(params):
     """Held difference for -49 against -51 dBm, where the detector row
     only just passes."""
-    def law(level):
-        power = peak_from_dbm(level) ** 2
-        return params["det_gain"] * power + params["det_gain2"] * power ** 2
-    return abs(law(-49.0) - law(-51.0))
+    return abs(float(law_value(params, peak_from_dbm(-49.0) ** 2) - law_value(params, peak_from_dbm(-51.0) ** 2)))
+
+
+def clean_span(failed, grid=R5_GRID):
+    """Widest range of grid leakage over which no case, with I and Q both
+    inside it, ended with cal_fail."""
+    values = sorted(grid)
+    best = None
+    for first in range(len(values)):
+        for last in range(first, len(values)):
+            inside = values[first:last + 1]
+            if any((i, q) in failed for i in inside for q in inside):
+                break
+            if best is None or values[last] - values[first] > best[1] - best[0]:
+                best = (values[first], values[last])
+    return best
 
 
 def r5():
@@ -83,7 +96,8 @@ def r5():
 
     worst = None
     worst_clean = None
-    failures = 0
+    failures = {"clamp": 0, "cap": 0, "any": 0}
+    failed = set()
     folder = os.path.join(BUILD, "r5")
     shutil.rmtree(folder, ignore_errors=True)
     for sign, (lsb_i, lsb_q) in itertools.product((1, -1), itertools.product(R5_GRID, R5_GRID)):
@@ -95,8 +109,12 @@ def r5():
         case["cmp_threshold"] = sign * threshold
         name = f"t{'+' if sign > 0 else '-'}_i{lsb_i:+.1f}_q{lsb_q:+.1f}"
         result = calibrate(os.path.join(folder, name), case, vdd)
-        residual = residual_dbc(case["sideband"], result["full"])
-        failures += result["cal_fail"]
+        residual = result["residual_dbc"]
+        if result["cal_fail"]:
+            failures["any"] += 1
+            failures["clamp"] += int(CLAMP in (abs(result["code_i"].value), abs(result["code_q"].value)))
+            failures["cap"] += int(result["decisions"] >= DECISION_CAP)
+            failed.add((lsb_i, lsb_q))
         if worst is None or residual < worst[0]:
             worst = (residual, name, result)
         if not result["cal_fail"] and (worst_clean is None or residual < worst_clean[0]):
@@ -104,10 +122,15 @@ def r5():
     residual, name, result = worst
     print(f"threshold_mv = {threshold * 1e3:.3f}")
     print(f"cases = {2 * len(R5_GRID) ** 2}")
-    print(f"cal_fail_cases = {failures}")
+    print(f"cal_fail_cases = {failures['any']}")
+    print(f"cal_fail_at_clamp = {failures['clamp']}")
+    print(f"cal_fail_at_decision_cap = {failures['cap']}")
+    span = clean_span(failed)
+    print("cal_fail_low_for_leakage_lsb = "
+          + (f"{span[0]:+.1f} to {span[1]:+.1f} on both axes" if span else "none"))
     print(f"worst_residual_dbc = {residual:.2f}")
     print(f"worst_case = {name} (codes {result['code_i'].value}, {result['code_q'].value}, "
-          f"settle {result['settle']} clocks, cal_fail {result['cal_fail']})")
+          f"settle {result['settle']} clocks, {result['decisions']} decisions, cal_fail {result['cal_fail']})")
     if worst_clean is None:
         raise ExtractError("every case ended with cal_fail")
     residual, name, result = worst_clean

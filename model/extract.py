@@ -4,7 +4,6 @@
 
 import math
 import os
-import re
 
 import numpy as np
 
@@ -17,9 +16,9 @@ BITS       = 5
 AXES       = ("i", "q")
 SIGNS      = ("pos", "neg")
 
-# parameters that live in params.txt but are not ports of the Verilog-A
-EXTRA_PARAMETERS = ("gain_i_phase", "gain_q_phase", "comparator_offset",
-                    "impedance_ohm", "impedance_phase", "image")
+# parameters that live in params.txt but are not parameters of the Verilog-A
+EXTRA_PARAMETERS = ("impedance_ohm", "impedance_phase", "cm8_a", "cm8_phase", "cm16_a", "cm16_phase",
+                    "hold_window_error_mv")
 
 
 class ExtractError(Exception):
@@ -292,20 +291,45 @@ def tone_vectors(points, phases):
     return carrier_vector, sideband, image
 
 
-def resolve_offset(params, vector):
+def gains_from_tone(sideband, image, full_scale=FULL_SCALE):
+    """Complex gains of I and Q from the sideband and image of an SSB tone
+    driven as I = A cos(phi), Q = -A sin(phi)."""
+    return (sideband + image) / full_scale, (sideband - image) / (1j * full_scale)
+
+
+def resolve_offset(gain_i, gain_q, vector):
     """Baseband offsets (V, I and Q) that make this carrier vector."""
-    gain_i = params["gain_i"] * complex(math.cos(params["gain_i_phase"]), math.sin(params["gain_i_phase"]))
-    gain_q = params["gain_q"] * complex(math.cos(params["gain_q_phase"]), math.sin(params["gain_q_phase"]))
     matrix = np.array([[gain_i.real, gain_q.real], [gain_i.imag, gain_q.imag]])
-    if abs(np.linalg.det(matrix)) < 1e-6 * params["gain_i"] * params["gain_q"]:
+    if abs(np.linalg.det(matrix)) < 1e-6 * abs(gain_i) * abs(gain_q):
         raise ExtractError("I and Q gains are parallel")
     offset_i, offset_q = np.linalg.solve(matrix, [vector.real, vector.imag])
     return offset_i, offset_q
 
 
-def offset_mv(params, vector):
-    offset_i, offset_q = resolve_offset(params, vector)
+def offset_mv(gain_i, gain_q, vector):
+    offset_i, offset_q = resolve_offset(gain_i, gain_q, vector)
     return 1e3 * math.hypot(offset_i, offset_q)
+
+
+def window_mean(times, values, start, stop):
+    """Mean of a piecewise-linear record over [start, stop]."""
+    if stop <= start or start < times[0] - 1e-15 or stop > times[-1] + 1e-15:
+        raise ExtractError(f"window {start:.4g} to {stop:.4g} s lies outside the record")
+    inside = (times > start) & (times < stop)
+    t = np.concatenate([[start], times[inside], [stop]])
+    v = np.interp(t, times, values)
+    return float(np.sum(np.diff(t) * (v[1:] + v[:-1]) / 2) / (stop - start))
+
+
+def tone_phasors(times, x, y, frequency, start, stop):
+    """Carrier, sideband and image of the phasor x + jy over one period of
+    a baseband tone: z(t) = C + S exp(j w t) + M exp(-j w t) + others."""
+    along_x = window_phasor(times, x, frequency, start, stop)
+    along_y = window_phasor(times, y, frequency, start, stop)
+    carrier_vector = complex(window_mean(times, x, start, stop), window_mean(times, y, start, stop))
+    sideband = (along_x + 1j * along_y) / 2
+    image = (np.conj(along_x) + 1j * np.conj(along_y)) / 2
+    return carrier_vector, complex(sideband), complex(image)
 
 
 def residual_dbc(sideband, vector):
@@ -320,57 +344,164 @@ def residual_dbc(sideband, vector):
 # Detector law and comparator threshold
 # ------------------------------------------------------------------------
 
-def first_order(values, step, tau):
-    """Samples of a first-order low-pass of time constant tau, started at
-    the first value."""
-    weight = 1.0 - math.exp(-step / tau)
-    output = np.empty_like(values)
-    output[0] = values[0]
-    for k in range(1, len(values)):
-        output[k] = output[k - 1] + weight * (values[k] - output[k - 1])
+def hold_steps(step, det_tau, hold_tau, hold_ratio):
+    """State transition of the detector and hold A over one step with the
+    drive constant, while held and while tracking. The detector node has
+    its own time constant det_tau, hold A follows it with hold_tau, and a
+    tracking hold capacitor hold_ratio times the detector's loads it."""
+    decay = math.exp(-step / det_tau)
+    held = (np.array([[decay, 0.0], [0.0, 1.0]]), np.array([1.0 - decay, 0.0]))
+    load = hold_ratio * det_tau / hold_tau
+    system = np.array([[-(1.0 + load) / det_tau, load / det_tau], [1.0 / hold_tau, -1.0 / hold_tau]])
+    values, vectors = np.linalg.eig(system)
+    transition = np.real(vectors @ np.diag(np.exp(values * step)) @ np.linalg.inv(vectors))
+    source = np.linalg.solve(system, (transition - np.eye(2)) @ np.array([1.0 / det_tau, 0.0]))
+    return held, (transition, source)
+
+
+def hold_responses(drive, tracking, step, det_tau, hold_tau, hold_ratio):
+    """Hold A of the model at the end of each step for each column of
+    detector drive, with the drive constant over each step, from a state
+    at rest. Two more columns give the responses to a unit initial
+    detector and hold state."""
+    drive = np.asarray(drive, dtype=float)
+    steps, columns = drive.shape
+    modes = hold_steps(step, det_tau, hold_tau, hold_ratio)
+    state = np.zeros((2, columns + 2))
+    state[0, columns], state[1, columns + 1] = 1.0, 1.0
+    inputs = np.zeros(columns + 2)
+    output = np.empty((steps, columns + 2))
+    for k in range(steps):
+        transition, source = modes[1] if tracking[k] else modes[0]
+        inputs[:columns] = drive[k]
+        state = transition @ state + np.outer(source, inputs)
+        output[k] = state[1]
     return output
 
 
-def fit_tracking_law(times, powers, volts, reference, taus, drift_taus=(10e-9, 40e-9)):
-    """Detector law and time constant from an output that follows a
-    stepped carrier power through a first-order low-pass, on top of the
-    bias settling from power-up (a constant, a slope and decaying
-    exponentials). Samples are evenly spaced in time. Returns the law at
-    the last sample's bias, and the rms misfit."""
-    times = np.asarray(times, dtype=float)
-    powers = np.asarray(powers, dtype=float) / reference
+def fit_hold_dynamics(step, levels, tracking, volts, det_taus, hold_taus, hold_ratios,
+                      drift_taus=(10e-9, 40e-9)):
+    """Detector and hold time constants, the hold's load on the detector
+    and the settled output of each drive level, from hold A. Step k runs
+    from sample k-1 to sample k at drive level levels[k], with hold A
+    tracking where tracking[k] is set; sample 0 is the start. The detector
+    also settles from power-up (a slope and decaying exponentials). Returns
+    the fitted constants, each level's output at the last sample's bias,
+    the rms misfit and the fitted record."""
+    levels = np.asarray(levels, dtype=int)
+    tracking = np.asarray(tracking, dtype=bool)
     volts = np.asarray(volts, dtype=float)
-    if len(times) < 16 or len(powers) != len(times) or len(volts) != len(times):
-        raise ExtractError("too few or unequal tracking samples")
-    steps = np.diff(times)
-    if np.ptp(steps) > 1e-6 * steps.mean():
-        raise ExtractError("tracking samples are not evenly spaced")
-    if len(set(np.round(powers, 3))) < 3:
-        raise ExtractError("the law needs three distinct carrier levels")
-    elapsed = times - times[0]
-    drift = [np.ones_like(elapsed), elapsed / elapsed[-1]] + [np.exp(-elapsed / tau) for tau in drift_taus]
-    best = None
-    for tau in taus:
-        matrix = np.column_stack(drift + [first_order(powers, steps[0], tau),
-                                          first_order(powers ** 2, steps[0], tau)])
+    if len(volts) < 16 or len(levels) != len(volts) or len(tracking) != len(volts):
+        raise ExtractError("too few or unequal hold samples")
+    count = int(levels.max()) + 1
+    if levels.min() < 0 or len(set(levels[1:])) != count:
+        raise ExtractError("every drive level must appear in the hold record")
+    elapsed = step * np.arange(len(volts))
+    drift = [elapsed / elapsed[-1]] + [np.exp(-elapsed / tau) for tau in drift_taus]
+    drive = np.column_stack([levels == level for level in range(count)] + drift).astype(float)
+    start = np.zeros(drive.shape[1] + 2)
+    start[-1] = 1.0
+
+    def solve(det_tau, hold_tau, hold_ratio):
+        matrix = np.vstack([start, hold_responses(drive[1:], tracking[1:], step, det_tau, hold_tau, hold_ratio)])
         solution, _, rank, _ = np.linalg.lstsq(matrix, volts, rcond=None)
         if rank < matrix.shape[1]:
-            continue
-        misfit = float(np.sqrt(np.mean((matrix @ solution - volts) ** 2)))
-        if best is None or misfit < best[0]:
-            best = (misfit, tau, solution)
+            return None
+        fitted = matrix @ solution
+        return float(np.sqrt(np.mean((fitted - volts) ** 2))), solution, fitted
+
+    def search(grid):
+        found = None
+        for det_tau, hold_tau, hold_ratio in grid:
+            result = solve(det_tau, hold_tau, hold_ratio)
+            if result is not None and (found is None or result[0] < found[0]):
+                found = (result[0], (det_tau, hold_tau, hold_ratio), result[1], result[2])
+        return found
+
+    best = search((a, b, c) for a in det_taus for b in hold_taus for c in hold_ratios)
     if best is None:
-        raise ExtractError("the tracking samples do not fix the law")
-    misfit, tau, solution = best
-    gain, gain2 = solution[-2:]
-    swing = abs(gain * np.ptp(powers) + gain2 * (powers.max() ** 2 - powers.min() ** 2))
+        raise ExtractError("the hold samples do not fix the detector")
+    det_tau, hold_tau, hold_ratio = best[1]
+    if det_tau in (det_taus[0], det_taus[-1]) or hold_tau == hold_taus[-1] or \
+            hold_ratio in (hold_ratios[0], hold_ratios[-1]):
+        raise ExtractError(f"detector time constant {det_tau:.3g} s, hold time constant {hold_tau:.3g} s or "
+                           f"hold ratio {hold_ratio:.3g} lies at the edge of the search")
+
+    # finer search around the best, one grid step either way
+    scales = [(grid[1] / grid[0]) ** np.linspace(-0.5, 0.5, 5) for grid in (det_taus, hold_taus, hold_ratios)]
+    refined = search((det_tau * a, hold_tau * b, hold_ratio * c)
+                     for a in scales[0] for b in scales[1] for c in scales[2])
+    if refined[0] < best[0]:
+        best = refined
+    misfit, (det_tau, hold_tau, hold_ratio), solution, fitted = best
+    settled = solution[:count] + np.dot(solution[count:count + len(drift)], [column[-1] for column in drift])
+    swing = float(np.ptp(settled))
     if swing < 10.0 * misfit or swing < 1e-4:
-        raise ExtractError(f"the detector barely follows the carrier ({swing:.3g} V against a misfit of {misfit:.3g} V)")
-    if tau in (taus[0], taus[-1]):
-        raise ExtractError(f"detector time constant {tau:.3g} s lies at the edge of the search")
-    zero = float(np.dot(solution[:len(drift)], [column[-1] for column in drift]))
-    return {"det_zero": zero, "det_gain": gain / reference,
-            "det_gain2": gain2 / reference ** 2, "det_tau": tau}, misfit
+        raise ExtractError(f"the detector barely follows the carrier ({swing:.3g} V against a misfit of "
+                           f"{misfit:.3g} V)")
+    return {"det_tau": float(det_tau), "hold_tau": float(hold_tau), "hold_ratio": float(hold_ratio),
+            "settled": settled, "misfit": misfit, "fitted": fitted}
+
+
+def law_value(params, power):
+    """Detector output of the model's law at a carrier power (V^2 peak)."""
+    return params["det_zero"] - params["det_span"] * law_bend(power, params["det_knee"], params["det_shape"])
+
+
+def law_bend(power, knee, shape):
+    """Rises as power / knee and bends over to 1 above the knee, the more
+    sharply the larger the shape."""
+    ratio = np.asarray(power, dtype=float) / knee
+    return ratio / (1.0 + ratio ** shape) ** (1.0 / shape)
+
+
+def fit_law(powers, values, low, high, vdd, knees, shapes, tolerance=20e-3):
+    """Detector law through settled outputs at several carrier powers. The
+    outputs must move one way with power, where a step back of up to
+    tolerance is taken as a flat, saturated detector. The law's limit at
+    high power is held between the rails, and the law must pass its points
+    and stay between the rails from power low to power high."""
+    powers = np.asarray(powers, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if len(powers) < 4 or len(values) != len(powers):
+        raise ExtractError("the law needs four or more carrier levels")
+    if not (np.all(np.isfinite(powers)) and np.all(np.isfinite(values))) or np.any(powers <= 0):
+        raise ExtractError("a law point is not a finite positive power and a finite voltage")
+    order = np.argsort(powers)
+    powers, values = powers[order], values[order]
+    if np.any(np.diff(powers) <= 0):
+        raise ExtractError("two law points share one power")
+    direction = np.sign(values[-1] - values[0])
+    if direction == 0 or np.any(np.diff(values) * direction < -tolerance):
+        raise ExtractError("the detector output turns over within the probe range")
+
+    best = None
+    for knee in knees:
+        for shape in shapes:
+            bend = law_bend(powers, knee, shape)
+            matrix = np.column_stack([np.ones_like(bend), -bend])
+            (zero, span), _, _, _ = np.linalg.lstsq(matrix, values, rcond=None)
+            limit = zero - span
+            if not 0.0 <= limit <= vdd:
+                # the limit held at the nearer rail, the span fitted alone
+                limit = min(max(limit, 0.0), vdd)
+                reach = 1.0 - bend
+                span = float(np.dot(reach, values - limit) / np.dot(reach, reach))
+                zero = limit + span
+            misfit = float(np.sqrt(np.mean((zero - span * bend - values) ** 2)))
+            if best is None or misfit < best[0]:
+                best = (misfit, {"det_zero": float(zero), "det_span": float(span),
+                                 "det_knee": float(knee), "det_shape": float(shape)})
+    misfit, law = best
+    if np.sign(-law["det_span"]) != direction:
+        raise ExtractError("the fitted law moves against the measured outputs")
+    curve = law_value(law, np.geomspace(low, high, 200))
+    if curve.min() < 0.0 or curve.max() > vdd:
+        raise ExtractError(f"the law leaves the rails within the probe range ({curve.min():.3f} to "
+                           f"{curve.max():.3f} V)")
+    if misfit > 0.05 * abs(values[-1] - values[0]):
+        raise ExtractError(f"the law misses its points by {misfit * 1e3:.1f} mV rms")
+    return law, misfit
 
 
 def fit_threshold(differences, decisions):
@@ -398,27 +529,11 @@ def fit_threshold(differences, decisions):
     return float(np.mean([cut for count, cut in cuts if count == fewest])), polarity
 
 
-def common_mode(path, corner):
-    """Quads' common-mode drain current at 8 and 16 GHz of one corner, in
-    amps peak and radians, from the corner table in the detector bench's
-    comments (rows of corner, mA, degrees, mA, degrees)."""
-    pattern = re.compile(r"^\*\s+(\w+)\s+([\d.]+)\s+mA\s+([-+\d.]+)\s+([\d.]+)\s+mA\s+([-+\d.]+)\s*$")
-    if not os.path.isfile(path):
-        raise ExtractError(f"no {path}")
-    with open(path) as handle:
-        rows = [found for found in map(pattern.match, handle) if found and found.group(1) == corner]
-    if len(rows) != 1:
-        raise ExtractError(f"{path}: {len(rows)} rows of common-mode figures for corner {corner}")
-    try:
-        a8, p8, a16, p16 = (float(rows[0].group(k)) for k in range(2, 6))
-    except ValueError:
-        raise ExtractError(f"{path}: common-mode figures of {corner} are not numbers") from None
-    return {8e9: (a8 * 1e-3, math.radians(p8)), 16e9: (a16 * 1e-3, math.radians(p16))}
-
-
 def common_mode_text(figures):
-    terms = " + ".join(f"{amplitude:.6g}*sin({2 * frequency:.6g}*pi*time{phase:+.6g})"
-                       for frequency, (amplitude, phase) in sorted(figures.items()))
+    """Quads' common-mode current drawn from each output at each frequency,
+    from cosine phasors in amps peak."""
+    terms = " + ".join(f"{abs(phasor):.6g}*cos({2 * frequency:.6g}*pi*time{np.angle(phasor):+.6g})"
+                       for frequency, phasor in sorted(figures.items()))
     return ("* quads' common-mode drain current, written by benches/model.py\n"
             f"Bcmp   rfp 0 I = {terms}\n"
             f"Bcmn   rfn 0 I = {terms}\n")

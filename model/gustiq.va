@@ -9,33 +9,41 @@
 // (detector, hold capacitors, comparator) is a continuous integrator, so
 // the model has no event and OpenVAF computes it correctly.
 
-module gustiq_model(vdd, vss, ci0, ci1, ci2, ci3, ci4, ci5, cq0, cq1, cq2, cq3, cq4, cq5,
-                    samp_a, samp_b, az, latch, cmp, car_x, car_y, fs_x, fs_y, det, hold_a, hold_b);
+module gustiq_model(vdd, vss, bip, bin, bqp, bqn,
+                    ci0, ci1, ci2, ci3, ci4, ci5, cq0, cq1, cq2, cq3, cq4, cq5,
+                    samp_a, samp_b, az, latch, cmp, car_x, car_y, det, hold_a, hold_b);
 
   inout  vdd, vss;
+  input  bip, bin, bqp, bqn;
   input  ci0, ci1, ci2, ci3, ci4, ci5, cq0, cq1, cq2, cq3, cq4, cq5;
   input  samp_a, samp_b, az, latch;
-  output cmp, car_x, car_y, fs_x, fs_y, det, hold_a, hold_b;
-  electrical vdd, vss, ci0, ci1, ci2, ci3, ci4, ci5, cq0, cq1, cq2, cq3, cq4, cq5;
-  electrical samp_a, samp_b, az, latch, cmp, car_x, car_y, fs_x, fs_y, det, hold_a, hold_b;
+  output cmp, car_x, car_y, det, hold_a, hold_b;
+  electrical vdd, vss, bip, bin, bqp, bqn;
+  electrical ci0, ci1, ci2, ci3, ci4, ci5, cq0, cq1, cq2, cq3, cq4, cq5;
+  electrical samp_a, samp_b, az, latch, cmp, car_x, car_y, det, hold_a, hold_b;
 
   // ----------------------------------------------------------------------
   // Modulator
   // ----------------------------------------------------------------------
-  parameter real sideband  = 65.7e-3;
-  parameter real gain_i    = 0.164;
-  parameter real gain_q    = 0.164;
-  parameter real leak_x    = 0.0;
-  parameter real leak_y    = 0.0;
-  parameter real fs_leak_x = 0.0;
-  parameter real fs_leak_y = 0.0;
+  // carrier phasor per volt of differential baseband, each axis
+  parameter real gain_i_x   =  0.164;
+  parameter real gain_i_y   =  0.0;
+  parameter real gain_q_x   =  0.0;
+  parameter real gain_q_y   =  0.164;
+  parameter real full_scale =  0.4     from (0:inf);
+
+  // The leakage moves from its idle to its full-scale vector with the
+  // baseband's squared amplitude, which an SSB tone holds constant.
+  parameter real leak_x     = 0.0;
+  parameter real leak_y     = 0.0;
+  parameter real fs_leak_x  = 0.0;
+  parameter real fs_leak_y  = 0.0;
 
   // ----------------------------------------------------------------------
   // Carrier of each DAC bit, by axis and sign
   // ----------------------------------------------------------------------
-  // Level plan of the GUSTIQ architecture, section 4: 1 LSB (3.6 uA into
-  // about 86 ohm, times 2/pi) of carrier on x for I and on y for Q, with
-  // the sign of the code.
+  // defaults: 1 LSB (3.6 uA into about 86 ohm, times 2/pi) of carrier on
+  // x for I and on y for Q, with the sign of the code
   parameter real dac_i_pos_b0_x =  0.197e-3;
   parameter real dac_i_pos_b0_y =  0.0;
   parameter real dac_i_pos_b1_x =  0.394e-3;
@@ -85,13 +93,20 @@ module gustiq_model(vdd, vss, ci0, ci1, ci2, ci3, ci4, ci5, cq0, cq1, cq2, cq3, 
   // ----------------------------------------------------------------------
   // Detector, hold capacitors and comparator
   // ----------------------------------------------------------------------
-  // det_gain: the size fitted by the model bench at tt without mismatch
-  // (extracted core), about 13 mV a dB at -50 dBm, with a rising law
+  // The law starts linear in power with slope -det_span/det_knee and
+  // bends over to det_zero - det_span above the knee, the more sharply the
+  // larger det_shape, so it is monotonic and bounded at any power.
   parameter real det_zero      = 0.9;
-  parameter real det_gain      = 29e3;
-  parameter real det_gain2     = 0.0;
-  parameter real det_tau       = 10e-9   from (0:inf);
+  parameter real det_span      = -29e3;
+  parameter real det_knee      = 1.0     from (0:inf);
+  parameter real det_shape     = 1.0     from (0:inf);
+  parameter real det_tau       = 2e-9    from (0:inf);
   parameter real hold_tau      = 1e-9    from (0:inf);
+
+  // A tracking hold capacitor, hold_ratio times the detector node's own,
+  // loads the detector, so hold A first shares charge with it and then
+  // settles with the detector's output resistance.
+  parameter real hold_ratio    = 0.0     from [0:inf);
   parameter real cmp_threshold = 0.0;
 
   // -1 where the detector output falls with power and the comparator
@@ -108,11 +123,12 @@ module gustiq_model(vdd, vss, ci0, ci1, ci2, ci3, ci4, ci5, cq0, cq1, cq2, cq3, 
   parameter real hold_leak     = 1e-9    from (0:1);
 
   real supply, half;
+  real x_i, x_q, swing;
   real bi0, bi1, bi2, bi3, bi4, si;
   real bq0, bq1, bq2, bq3, bq4, sq;
   real di_x, di_y, dq_x, dq_y;
-  real c_x, c_y, f_x, f_y;
-  real power, law;
+  real c_x, c_y;
+  real power, ratio, law;
   real track_a, track_b, clocked, decision;
 
   analog function real level;
@@ -126,6 +142,11 @@ module gustiq_model(vdd, vss, ci0, ci1, ci2, ci3, ci4, ci5, cq0, cq1, cq2, cq3, 
   analog begin
     supply = V(vdd, vss);
     half   = 0.5 * supply;
+
+    // baseband
+    x_i   = V(bip, bin);
+    x_q   = V(bqp, bqn);
+    swing = (x_i * x_i + x_q * x_q) / (full_scale * full_scale);
 
     // code bits
     bi0 = level(V(ci0, vss), half, logic_width);
@@ -159,24 +180,23 @@ module gustiq_model(vdd, vss, ci0, ci1, ci2, ci3, ci4, ci5, cq0, cq1, cq2, cq3, 
          + sq * (dac_q_neg_zero_y + bq0 * dac_q_neg_b0_y + bq1 * dac_q_neg_b1_y
                  + bq2 * dac_q_neg_b2_y + bq3 * dac_q_neg_b3_y + bq4 * dac_q_neg_b4_y);
 
-    // carrier phasors, idle and full scale
-    c_x = leak_x + di_x + dq_x;
-    c_y = leak_y + di_y + dq_y;
-    f_x = fs_leak_x + di_x + dq_x;
-    f_y = fs_leak_y + di_y + dq_y;
+    // output phasor at the LO
+    c_x = leak_x + (fs_leak_x - leak_x) * swing + di_x + dq_x + gain_i_x * x_i + gain_q_x * x_q;
+    c_y = leak_y + (fs_leak_y - leak_y) * swing + di_y + dq_y + gain_i_y * x_i + gain_q_y * x_q;
     V(car_x, vss) <+ c_x;
     V(car_y, vss) <+ c_y;
-    V(fs_x, vss)  <+ f_x;
-    V(fs_y, vss)  <+ f_y;
 
-    // square-law detector, first-order low-pass
+    // detector, first-order low-pass loaded by a tracking hold
     power = c_x * c_x + c_y * c_y;
-    law   = det_zero + det_gain * power + det_gain2 * power * power;
-    I(det, vss) <+ V(det, vss) - law + det_tau * ddt(V(det, vss));
-
-    // track and hold
+    ratio = power / det_knee;
+    law   = det_zero - det_span * ratio / pow(1.0 + pow(ratio, det_shape), 1.0 / det_shape);
     track_a = level(V(samp_a, vss), half, logic_width) + hold_leak;
     track_b = level(V(samp_b, vss), half, logic_width) + hold_leak;
+    I(det, vss) <+ V(det, vss) - law + det_tau * ddt(V(det, vss))
+                   + hold_ratio * det_tau / hold_tau * (track_a * (V(det, vss) - V(hold_a, vss))
+                                                        + track_b * (V(det, vss) - V(hold_b, vss)));
+
+    // track and hold
     I(hold_a, vss) <+ hold_tau * ddt(V(hold_a, vss)) - track_a * (V(det, vss) - V(hold_a, vss));
     I(hold_b, vss) <+ hold_tau * ddt(V(hold_b, vss)) - track_b * (V(det, vss) - V(hold_b, vss));
 

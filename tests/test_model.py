@@ -112,41 +112,113 @@ def test_residual_dbc():
 
 
 def test_offset_resolves_both_axes():
-    params = {"gain_i": 0.15, "gain_i_phase": 1.28, "gain_q": 0.14, "gain_q_phase": -0.29}
     gain_i = 0.15 * np.exp(1.28j)
     gain_q = 0.14 * np.exp(-0.29j)
     vector = gain_i * 7.3e-3 + gain_q * -22e-3
-    offset_i, offset_q = extract.resolve_offset(params, vector)
+    offset_i, offset_q = extract.resolve_offset(gain_i, gain_q, vector)
     assert offset_i == pytest.approx(7.3e-3)
     assert offset_q == pytest.approx(-22e-3)
-    assert extract.offset_mv(params, vector) == pytest.approx(math.hypot(7.3, 22.0))
+    assert extract.offset_mv(gain_i, gain_q, vector) == pytest.approx(math.hypot(7.3, 22.0))
+    with pytest.raises(ExtractError):
+        extract.resolve_offset(gain_i, 2 * gain_i, vector)
+
+
+def test_gains_from_tone_invert_the_ssb_drive():
+    gain_i, gain_q = 0.16 * np.exp(-2.5j), 0.15 * np.exp(2.2j)
+    phases = np.linspace(0, 2 * math.pi, 8, endpoint=False)
+    points = [gain_i * 0.4 * math.cos(p) - gain_q * 0.4 * math.sin(p) for p in phases]
+    _, sideband, image = extract.tone_vectors(points, phases)
+    found_i, found_q = extract.gains_from_tone(sideband, image, 0.4)
+    assert found_i == pytest.approx(gain_i)
+    assert found_q == pytest.approx(gain_q)
+
+
+def test_tone_phasors_of_a_sampled_record():
+    carrier_vector, sideband, image = 2e-4 - 1e-4j, 0.06 * np.exp(0.4j), 1e-3 * np.exp(2.0j)
+    times = np.concatenate([[0.0], np.sort(np.random.default_rng(5).uniform(0, 250e-9, 4000)), [250e-9]])
+    omega = 2 * math.pi * 10e6
+    phasor = (carrier_vector + sideband * np.exp(1j * omega * times) + image * np.exp(-1j * omega * times))
+    found = extract.tone_phasors(times, phasor.real, phasor.imag, 10e6, 120e-9, 220e-9)
+    # a 20 dB error in the carrier, or sideband and image swapped, fails
+    assert abs(found[0] - carrier_vector) < 0.02 * abs(carrier_vector)
+    assert found[1] == pytest.approx(sideband, rel=1e-3)
+    assert found[2] == pytest.approx(image, rel=0.05)
+    with pytest.raises(ExtractError):
+        extract.tone_phasors(times, phasor.real, phasor.imag, 10e6, 120e-9, 200e-9)
 
 
 # ------------------------------------------------------------------------
 # Detector law and comparator threshold
 # ------------------------------------------------------------------------
 
-def test_tracking_law_recovers_gain_and_time_constant():
-    step = 0.5e-9
-    times = np.arange(200) * step
-    reference = 2e-6
-    levels = np.array([0.4, 2.5, 1.0, 0.4, 1.0, 2.5]) * reference
-    powers = levels[np.minimum((times // 16e-9).astype(int), 5)]
-    law = 0.8 - 2.5e4 * powers - 1e9 * powers ** 2
-    drift = 0.1 * np.exp(-times / 10e-9) - 0.05 * np.exp(-times / 40e-9) + 3e5 * times
-    volts = drift + extract.first_order(law, step, 4e-9)
-    fit, misfit = extract.fit_tracking_law(times, powers, volts, reference, np.geomspace(0.5e-9, 60e-9, 121))
-    assert fit["det_gain"] == pytest.approx(-2.5e4, rel=0.03)
-    assert fit["det_gain2"] == pytest.approx(-1e9, rel=0.2)
-    assert fit["det_tau"] == pytest.approx(4e-9, rel=0.05)
-    assert misfit < 1e-4
+LAW = {"det_zero": 0.82, "det_span": 0.75, "det_knee": 1.5e-5, "det_shape": 2.0}
+POWERS = np.array([0.8e-6, 2e-6, 5e-6, 3.2e-5, 5e-4])
 
 
-def test_tracking_law_fails_on_a_flat_output():
-    times = np.arange(100) * 0.5e-9
-    powers = np.repeat([1e-6, 2e-6, 4e-6, 1e-6], 25)
+def hold_record(det_tau, hold_tau, hold_ratio, step=0.5e-9):
+    """Hold A of the model through a pattern of a rest of 10 steps and a
+    window of 50 at each level, with a slow drift."""
+    order = [5, 4, 3, 2, 0, 1]
+    levels, tracking = [0], [False]
+    for level in order:
+        levels += [level] * 60
+        tracking += [False] * 10 + [True] * 50
+    values = list(extract.law_value(LAW, POWERS)) + [0.3]
+    drive = np.array([[values[level]] for level in levels[1:]])
+    elapsed = step * np.arange(len(levels))
+    drive[:, 0] += 0.02 * np.exp(-elapsed[1:] / 40e-9)
+    responses = extract.hold_responses(drive, tracking[1:], step, det_tau, hold_tau, hold_ratio)
+    volts = np.concatenate([[0.4], responses[:, 0] + 0.4 * responses[:, -1] + 0.75 * responses[:, -2]])
+    return levels, tracking, volts
+
+
+def test_hold_dynamics_recover_time_constants_and_levels():
+    levels, tracking, volts = hold_record(0.9e-9, 0.15e-9, 6.0)
+    fit = extract.fit_hold_dynamics(0.5e-9, levels, tracking, volts, np.geomspace(0.1e-9, 20e-9, 12),
+                                    np.geomspace(0.05e-9, 20e-9, 10), np.geomspace(0.05, 50, 10))
+    assert fit["misfit"] < 1e-3
+    # what the window sees: the slow time constant within 5 %
+    assert fit["det_tau"] * (1 + fit["hold_ratio"]) == pytest.approx(0.9e-9 * 7.0, rel=0.05)
+    assert fit["settled"][:5] == pytest.approx(extract.law_value(LAW, POWERS), abs=5e-3)
+
+
+def test_hold_settles_slowly_when_the_hold_loads_the_detector():
+    # 25 ns window from rest: a heavily loaded detector leaves a visible
+    # residue, a light load does not
+    drive = np.ones((50, 1))
+    slow = extract.hold_responses(drive, [True] * 50, 0.5e-9, 1e-9, 0.1e-9, 8.8)
+    fast = extract.hold_responses(drive, [True] * 50, 0.5e-9, 1e-9, 0.1e-9, 0.1)
+    assert slow[-1, 0] == pytest.approx(1 - math.exp(-25 / 9.8), abs=0.01)
+    assert fast[-1, 0] > 0.999
+
+
+def test_law_fit_known_law():
+    law, misfit = extract.fit_law(POWERS, extract.law_value(LAW, POWERS), 1.2e-6, 5e-4, 1.8,
+                                  np.geomspace(1e-6, 1.0, 61), np.geomspace(0.5, 16.0, 21))
+    assert misfit < 5e-3
+    middle = extract.peak_from_dbm(-50.0) ** 2
+    # slope at -50 dBm within 10 %, a factor of 2 or a sign fails
+    slope = (extract.law_value(law, 1.1 * middle) - extract.law_value(law, middle)) / (0.1 * middle)
+    expected = (extract.law_value(LAW, 1.1 * middle) - extract.law_value(LAW, middle)) / (0.1 * middle)
+    assert slope == pytest.approx(expected, rel=0.1)
+
+
+def test_law_fit_refuses_a_turn_over():
+    values = extract.law_value(LAW, POWERS)
+    values[-1] = values[-2] + 0.05
     with pytest.raises(ExtractError):
-        extract.fit_tracking_law(times, powers, np.full(100, 1.62), 2e-6, np.geomspace(0.5e-9, 60e-9, 41))
+        extract.fit_law(POWERS, values, 1.2e-6, 5e-4, 1.8, np.geomspace(1e-6, 1.0, 31), np.geomspace(0.5, 16, 11))
+    # a flat saturated top within the tolerance passes
+    values[-1] = values[-2] + 0.01
+    extract.fit_law(POWERS, values, 1.2e-6, 5e-4, 1.8, np.geomspace(1e-6, 1.0, 31), np.geomspace(0.5, 16, 11))
+
+
+def test_law_fit_refuses_a_law_below_vss():
+    values = extract.law_value(LAW, POWERS) - 0.5
+    with pytest.raises(ExtractError):
+        extract.fit_law(POWERS, values, 1.2e-6, 5e-4, 1.8, np.geomspace(1e-6, 1.0, 31), np.geomspace(0.5, 16, 11))
+    with pytest.raises(ExtractError):
+        extract.fit_law(POWERS[:3], values[:3], 1.2e-6, 5e-4, 1.8, [1e-4], [1.0])
 
 
 def test_threshold_and_polarity():
@@ -248,34 +320,18 @@ def test_read_params():
 def test_edge_threshold_is_the_held_difference_for_2_db():
     sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
     import cases
-    params = {"det_gain": -2.9e4, "det_gain2": 0.0}
-    expected = 2.9e4 * (extract.peak_from_dbm(-49.0) ** 2 - extract.peak_from_dbm(-51.0) ** 2)
+    params = {"det_zero": 0.9, "det_span": 29.0, "det_knee": 1e-3, "det_shape": 1.0}
+    power = [extract.peak_from_dbm(level) ** 2 for level in (-49.0, -51.0)]
+    expected = 29.0 * (power[0] / (1 + power[0] / 1e-3) - power[1] / (1 + power[1] / 1e-3)) / 1e-3
     assert cases.edge_threshold(params) == pytest.approx(expected)
     assert expected == pytest.approx(27.0e-3, rel=0.02)
 
 
-# ------------------------------------------------------------------------
-# Common-mode drive of the law run
-# ------------------------------------------------------------------------
-
-def test_common_mode_reads_one_corner():
-    figures = extract.common_mode(os.path.join(CASES, "model_common_mode.txt"), "ss_cold")
-    assert figures[8e9] == pytest.approx((0.794e-3, math.radians(-116.9)))
-    assert figures[16e9] == pytest.approx((0.758e-3, math.radians(125.8)))
-    text = extract.common_mode_text(figures)
-    assert "0.000794*sin(1.6e+10*pi*time-2.04029)" in text
-    assert "0.000758*sin(3.2e+10*pi*time+2.19562)" in text
-
-
-def test_common_mode_fails_on_a_missing_or_doubtful_corner():
-    with pytest.raises(ExtractError):
-        extract.common_mode(os.path.join(CASES, "model_common_mode.txt"), "ss_hot")
-    with pytest.raises(ExtractError):
-        extract.common_mode(os.path.join(CASES, "model_common_mode.txt"), "nokit")
-    with pytest.raises(ExtractError):
-        extract.common_mode(os.path.join(CASES, "model_common_mode_garbled.txt"), "tt")
-    with pytest.raises(ExtractError):
-        extract.common_mode(os.path.join(CASES, "model_no_such_file.txt"), "tt")
+def test_common_mode_text_from_phasors():
+    text = extract.common_mode_text({8e9: 0.794e-3 * np.exp(-2.04j), 16e9: 0.758e-3 * np.exp(2.2j)})
+    assert "0.000794*cos(1.6e+10*pi*time-2.04)" in text
+    assert "0.000758*cos(3.2e+10*pi*time+2.2)" in text
+    assert text.count("Bcm") == 2
 
 
 # ------------------------------------------------------------------------
@@ -288,18 +344,21 @@ def bench_module():
     return model
 
 
-def test_law_drive_puts_each_level_across_the_load():
+def test_law_drive_tracks_the_levels_then_samples_as_probe_a():
     model = bench_module()
     timeline = model.law_timeline(1.62, 40.0)
-    start = timeline.segment("start")["state"]
-    assert start["samp_a_o"] == 0.0 and start["samp_b_o"] == 0.0
-    assert start["carrier"] == pytest.approx(extract.peak_from_dbm(-50.0) / 40.0)
-    first = timeline.segment("level0")["state"]
-    second = timeline.segment("level1")["state"]
-    assert first["samp_a_o"] == 1.62
-    assert first["carrier"] * 40.0 == pytest.approx(extract.peak_from_dbm(-54.0))
-    assert second["carrier"] * 40.0 == pytest.approx(extract.peak_from_dbm(-46.0))
-    assert 20 * math.log10(second["carrier"] / first["carrier"]) == pytest.approx(8.0)
+    refresh = timeline.segment("refresh")["state"]
+    assert refresh["samp_a_o"] == 0.0 and refresh["samp_b_o"] == 0.0
+    assert refresh["carrier"] == pytest.approx(extract.peak_from_dbm(-50.0) / 40.0)
+    assert timeline.segment("level0")["level"] == len(model.LAW_DBM)
+    levels = [timeline.segment(f"level{k}")["state"]["carrier"] * 40.0 for k in range(1, 6)]
+    assert [extract.dbm(level) for level in levels] == pytest.approx([-54.0, -50.0, -46.0, -38.0, -26.0])
+    rest = timeline.segment("rest6")
+    window = timeline.segment("level6")
+    assert rest["state"]["samp_a_o"] == 0.0 and window["state"]["samp_a_o"] == 1.62
+    assert window["stop"] - window["start"] == pytest.approx(25e-9)
+    assert rest["stop"] - rest["start"] == pytest.approx(25e-9)
+    assert window["state"]["carrier"] == rest["state"]["carrier"]
 
 
 def test_vector_drive_holds_only_the_carrier_inputs():
@@ -360,3 +419,22 @@ def test_decisions_skip_one_undecided_probe_a_pass():
     assert passes[1] == ([1e-3, -1e-3], [0, 1])
     with pytest.raises(ExtractError):
         model.decided(levels + [(0, 2e-3, 0.9)], 1.62, 2)
+
+
+# ------------------------------------------------------------------------
+# Compiled model
+# ------------------------------------------------------------------------
+
+def test_compiled_model_sideband_follows_the_gain(tmp_path):
+    sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
+    import cases
+    params = extract.read_params(os.path.join(os.path.dirname(__file__), "..", "model", "params", "tt.txt"))
+    nominal = cases.calibrate(str(tmp_path / "nominal"), params, 1.8)
+    doubled = dict(params)
+    for name in ("gain_i_x", "gain_i_y", "gain_q_x", "gain_q_y"):
+        doubled[name] *= 2.0
+    result = cases.calibrate(str(tmp_path / "doubled"), doubled, 1.8)
+    # the search runs at idle, so only the sideband moves
+    assert (result["code_i"], result["code_q"]) == (nominal["code_i"], nominal["code_q"])
+    assert result["residual_dbc"] - nominal["residual_dbc"] == pytest.approx(6.02, abs=1.0)
+    assert result["offset_after_mv"] == pytest.approx(nominal["offset_after_mv"] / 2, rel=0.05)

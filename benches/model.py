@@ -29,9 +29,10 @@ OSDI          = os.path.join(ROOT, "build", "model", "gustiq.osdi")
 RTL           = [os.path.join(ROOT, "rtl", "gustiq_cal_cosim.sv"), os.path.join(ROOT, "rtl", "gustiq_cal.sv")]
 WINDOW_S      = 0.5e-9
 TMAX_S        = 10e-12
+LAW_TMAX_S    = 20e-12
 ZERO_S        = 4e-9
 CODE_S        = 1.5e-9
-TONE_STEPS    = 8
+TONE_STEPS    = 4
 TONE_S        = 2e-9
 TONE_WINDOW_S = 1e-9
 TONE_HZ       = 10e6
@@ -48,9 +49,9 @@ LAW_PLAN      = ((1, "start", 30e-9), (0, "track", 10e-9), (1, "track", 10e-9), 
                  (3, "track", 20e-9), (4, "track", 16e-9), (1, "window", 25e-9), (2, "window", 25e-9))
 LAW_RANGE_DBM = (-52.0, -26.0)
 LAW_REFRESH_S = 20e-9
-LAW_DET_TAUS  = np.geomspace(0.1e-9, 20e-9, 12)
-LAW_HOLD_TAUS = np.geomspace(0.05e-9, 20e-9, 10)
-LAW_RATIOS    = np.geomspace(0.05, 50.0, 10)
+LAW_LOADED    = np.geomspace(1e-9, 40e-9, 12)
+LAW_HOLD_TAUS = np.geomspace(0.02e-9, 20e-9, 10)
+LAW_RATIOS    = np.geomspace(0.3, 300.0, 10)
 LAW_KNEES     = np.geomspace(1e-6, 1.0, 61)
 LAW_SHAPES    = np.geomspace(0.5, 16.0, 21)
 CMP_TMAX_S    = 5e-9
@@ -61,7 +62,7 @@ RESET_READ_S  = 100e-9
 TONE_IDLE_S   = 2e-9
 TONE_START_S  = 20e-9
 # Some samples' residual offset passed 1 mV, so the probes reach 4 mV.
-CMP_PROBES    = (-4e-3, -2e-3, -1e-3, -0.4e-3, 0.0, 0.4e-3, 1e-3, 2e-3, 4e-3)
+CMP_PROBES    = (-4e-3, -2e-3, -0.8e-3, 0.0, 0.8e-3, 2e-3, 4e-3)
 CMP_PASSES    = ((6e-3, CMP_PROBES), (-6e-3, CMP_PROBES))
 
 RF_VECTORS  = ["v(rfp)", "v(rfn)", "i(vsp)", "i(vsn)"]
@@ -148,7 +149,7 @@ def vector_timeline(vdd, offset_i, offset_q):
         timeline.add(f"{axis}_back", 0.5e-9, 0.0, **code_drive(axis, Code(0, 0), vdd))
 
     # Eight points of 2 ns came within 0.06 LSB of the 10 MHz tone at tt
-    # and ss_cold.
+    # and ss_cold, and four within 0.002 LSB of eight.
     for k, phase in enumerate(tone_phases()):
         timeline.add(f"tone{k}", TONE_S, TONE_WINDOW_S,
                      bi=offset_i + FULL_SCALE * math.cos(phase),
@@ -271,12 +272,12 @@ def law_samples(timeline, record, vdd):
 
 def extract_law(bench, impedance, common):
     timeline = law_timeline(bench.vdd, impedance)
-    folder, _ = bench.simulate("model_law.sp", "law", {"TSTOP": f"{timeline.end():.6g}", "TMAX": TMAX_S},
+    folder, _ = bench.simulate("model_law.sp", "law", {"TSTOP": f"{timeline.end():.6g}", "TMAX": LAW_TMAX_S},
                                drive_text(timeline), includes={"common.spice": common_mode_text(common)})
     record = read_wrdata(os.path.join(folder, "law_out.txt"), LAW_VECTORS)
 
     ends, levels, tracking, volts, powers = law_samples(timeline, record, bench.vdd)
-    dynamics = fit_hold_dynamics(1.0 / LO_HZ, levels, tracking, volts, LAW_DET_TAUS, LAW_HOLD_TAUS, LAW_RATIOS)
+    dynamics = fit_hold_dynamics(1.0 / LO_HZ, levels, tracking, volts, LAW_LOADED, LAW_HOLD_TAUS, LAW_RATIOS)
     low, high = (peak_from_dbm(level) ** 2 for level in LAW_RANGE_DBM)
     settled = dynamics["settled"][:len(LAW_DBM)]
     law, law_misfit = fit_law(powers, settled, low, high, bench.vdd, LAW_KNEES, LAW_SHAPES)
@@ -295,7 +296,13 @@ def extract_law(bench, impedance, common):
         windows.append({"level_dbm": LAW_DBM[level], "opened": volts[opened], "measured": volts[index],
                         "model": dynamics["fitted"][index], "settled": dynamics["settled"][level]})
     law["hold_window_error_mv"] = 1e3 * max(abs(window["measured"] - window["model"]) for window in windows)
-    rows = [(dbm(math.sqrt(power)), value, float(law_value(law, power))) for power, value in zip(powers, settled)]
+    # hold A at the end of each level's first visit, as simulated
+    ended = {}
+    for k, (level, kind, length) in enumerate(LAW_PLAN):
+        if kind != "start" and level not in ended:
+            ended[level] = volts[int(np.argmin(np.abs(ends - timeline.segment(f"level{k}")["stop"])))]
+    rows = [(dbm(math.sqrt(power)), ended[level], value, float(law_value(law, power)))
+            for level, (power, value) in enumerate(zip(powers, settled))]
     diagnostics = {"law_misfit_v": law_misfit, "hold_misfit_v": dynamics["misfit"],
                    "hold_windows": [{key: round(float(value), 5) for key, value in window.items()}
                                     for window in windows]}
@@ -507,10 +514,10 @@ def write_outputs(bench, law, law_rows, result):
         for level, volts in law_curve(law):
             handle.write(f"{level:.4f} {volts:.6f}\n")
     with open(os.path.join(bench.directory, "detector_hold.txt"), "w") as handle:
-        handle.write("# carrier_dbm measured_v law_v, settled hold A of the transistor detector "
-                     "and the fitted law\n")
-        for level, measured, fitted in law_rows:
-            handle.write(f"{level:.4f} {measured:.6f} {fitted:.6f}\n")
+        handle.write("# carrier_dbm measured_v settled_v law_v, hold A of the transistor detector at the end "
+                     "of each level, its settled value fitted to the record, and the law\n")
+        for level, measured, settled, fitted in law_rows:
+            handle.write(f"{level:.4f} {measured:.6f} {settled:.6f} {fitted:.6f}\n")
 
 
 def law_curve(law):

@@ -379,10 +379,12 @@ def hold_responses(drive, tracking, step, det_tau, hold_tau, hold_ratio):
     return output
 
 
-def fit_hold_dynamics(step, levels, tracking, volts, det_taus, hold_taus, hold_ratios,
+def fit_hold_dynamics(step, levels, tracking, volts, loaded_taus, hold_taus, hold_ratios,
                       drift_taus=(10e-9, 40e-9)):
     """Detector and hold time constants, the hold's load on the detector
-    and the settled output of each drive level, from hold A. Step k runs
+    and the settled output of each drive level, from hold A. The search
+    runs over the detector's time constant with a hold loading it,
+    det_tau (1 + hold_ratio), since hold A settles with it. Step k runs
     from sample k-1 to sample k at drive level levels[k], with hold A
     tracking where tracking[k] is set; sample 0 is the start. The detector
     also settles from power-up (a slope and decaying exponentials). Returns
@@ -412,28 +414,28 @@ def fit_hold_dynamics(step, levels, tracking, volts, det_taus, hold_taus, hold_r
 
     def search(grid):
         found = None
-        for det_tau, hold_tau, hold_ratio in grid:
-            result = solve(det_tau, hold_tau, hold_ratio)
+        for loaded_tau, hold_tau, hold_ratio in grid:
+            result = solve(loaded_tau / (1.0 + hold_ratio), hold_tau, hold_ratio)
             if result is not None and (found is None or result[0] < found[0]):
-                found = (result[0], (det_tau, hold_tau, hold_ratio), result[1], result[2])
+                found = (result[0], (loaded_tau, hold_tau, hold_ratio), result[1], result[2])
         return found
 
-    best = search((a, b, c) for a in det_taus for b in hold_taus for c in hold_ratios)
+    best = search((a, b, c) for a in loaded_taus for b in hold_taus for c in hold_ratios)
     if best is None:
         raise ExtractError("the hold samples do not fix the detector")
-    det_tau, hold_tau, hold_ratio = best[1]
-    if det_tau in (det_taus[0], det_taus[-1]) or hold_tau == hold_taus[-1] or \
-            hold_ratio in (hold_ratios[0], hold_ratios[-1]):
-        raise ExtractError(f"detector time constant {det_tau:.3g} s, hold time constant {hold_tau:.3g} s or "
-                           f"hold ratio {hold_ratio:.3g} lies at the edge of the search")
+    loaded_tau, hold_tau, hold_ratio = best[1]
+    if loaded_tau in (loaded_taus[0], loaded_taus[-1]) or hold_tau == hold_taus[-1]:
+        raise ExtractError(f"loaded detector time constant {loaded_tau:.3g} s or hold time constant "
+                           f"{hold_tau:.3g} s lies at the edge of the search")
 
     # finer search around the best, one grid step either way
-    scales = [(grid[1] / grid[0]) ** np.linspace(-0.5, 0.5, 5) for grid in (det_taus, hold_taus, hold_ratios)]
-    refined = search((det_tau * a, hold_tau * b, hold_ratio * c)
+    scales = [(grid[1] / grid[0]) ** np.linspace(-0.5, 0.5, 5) for grid in (loaded_taus, hold_taus, hold_ratios)]
+    refined = search((loaded_tau * a, hold_tau * b, hold_ratio * c)
                      for a in scales[0] for b in scales[1] for c in scales[2])
     if refined[0] < best[0]:
         best = refined
-    misfit, (det_tau, hold_tau, hold_ratio), solution, fitted = best
+    misfit, (loaded_tau, hold_tau, hold_ratio), solution, fitted = best
+    det_tau = loaded_tau / (1.0 + hold_ratio)
     settled = solution[:count] + np.dot(solution[count:count + len(drift)], [column[-1] for column in drift])
     swing = float(np.ptp(settled))
     if swing < 10.0 * misfit or swing < 1e-4:
@@ -455,10 +457,10 @@ def law_bend(power, knee, shape):
     return ratio / (1.0 + ratio ** shape) ** (1.0 / shape)
 
 
-def fit_law(powers, values, low, high, vdd, knees, shapes, tolerance=20e-3):
+def fit_law(powers, values, low, high, vdd, knees, shapes, tolerance=0.05):
     """Detector law through settled outputs at several carrier powers. The
     outputs must move one way with power, where a step back of up to
-    tolerance is taken as a flat, saturated detector. The law's limit at
+    tolerance times the whole swing is taken as a flat, saturated detector. The law's limit at
     high power is held between the rails, and the law must pass its points
     and stay between the rails from power low to power high."""
     powers = np.asarray(powers, dtype=float)
@@ -472,7 +474,7 @@ def fit_law(powers, values, low, high, vdd, knees, shapes, tolerance=20e-3):
     if np.any(np.diff(powers) <= 0):
         raise ExtractError("two law points share one power")
     direction = np.sign(values[-1] - values[0])
-    if direction == 0 or np.any(np.diff(values) * direction < -tolerance):
+    if direction == 0 or np.any(np.diff(values) * direction < -tolerance * abs(values[-1] - values[0])):
         raise ExtractError("the detector output turns over within the probe range")
 
     best = None

@@ -174,11 +174,17 @@ def hold_record(det_tau, hold_tau, hold_ratio, step=0.5e-9):
 
 def test_hold_dynamics_recover_time_constants_and_levels():
     levels, tracking, volts = hold_record(0.9e-9, 0.15e-9, 6.0)
-    fit = extract.fit_hold_dynamics(0.5e-9, levels, tracking, volts, np.geomspace(0.1e-9, 20e-9, 12),
-                                    np.geomspace(0.05e-9, 20e-9, 10), np.geomspace(0.05, 50, 10))
+    fit = extract.fit_hold_dynamics(0.5e-9, levels, tracking, volts, np.geomspace(1e-9, 40e-9, 12),
+                                    np.geomspace(0.02e-9, 20e-9, 10), np.geomspace(0.3, 300, 10))
     assert fit["misfit"] < 1e-3
-    # what the window sees: the slow time constant within 5 %
-    assert fit["det_tau"] * (1 + fit["hold_ratio"]) == pytest.approx(0.9e-9 * 7.0, rel=0.05)
+    # what hold A has left of a step after each step of a 25 ns window,
+    # within 1 % of the step
+    drive = np.ones((50, 1))
+    true = extract.hold_responses(drive, [True] * 50, 0.5e-9, 0.9e-9, 0.15e-9, 6.0)[:, 0]
+    found = extract.hold_responses(drive, [True] * 50, 0.5e-9, fit["det_tau"], fit["hold_tau"],
+                                   fit["hold_ratio"])[:, 0]
+    assert np.max(np.abs(found - true)) < 0.01
+    assert true[-1] < 0.99
     assert fit["settled"][:5] == pytest.approx(extract.law_value(LAW, POWERS), abs=5e-3)
 
 
@@ -368,7 +374,7 @@ def test_vector_drive_holds_only_the_carrier_inputs():
     assert set(timeline.state) == {"bi", "bq", "det_en_o"} | codes
     assert timeline.segment("i+16")["state"]["ci4_o"] == 1.62
     assert timeline.segment("i-16")["state"]["ci5_o"] == 1.62
-    tone = timeline.segment("tone2")["state"]
+    tone = timeline.segment("tone1")["state"]
     assert tone["bi"] == pytest.approx(7.3e-3, abs=1e-12)
     assert tone["bq"] == pytest.approx(-22e-3 - 0.4)
 

@@ -4,20 +4,21 @@
 
 The law run (benches/model_law.sp) drives the rfamp and the detector
 through the top level's output network. The quads are replaced by a 2 GHz
-differential current and their common-mode current at 8 and 16 GHz, with
-the amplitude and phase of the detector bench for the corner. The carrier
-current of each level is the level's peak voltage over the output
-impedance of the vector run, and the power is then read from the
-simulated output itself.
+differential current and their common-mode current at 8 and 16 GHz, whose
+amplitude and phase come from the same sample's vector run (the quads'
+output currents at codes +0, +0). The carrier current of each level is the
+level's peak voltage over the output impedance of the vector run, and the
+power is then read from the simulated output itself.
 
-The run starts with both samples low for 30 ns, so that the pair's gates
-are refreshed, and then tracks on hold A while the carrier steps through
--54, -46, -50, -54, -50 and -46 dBm at the modulator output, 8 ns a level.
-The carrier power of each LO period and hold A are fitted together: a
-first-order low-pass of the law (linear and quadratic in power) on top of a
-constant, a slope and exponentials of 10 and 40 ns for the settling from
-power-up. The law's zero is the settling part at the end of the run, which
-only shifts both held samples alike.
+The run starts with both samples low for 20 ns, so that the pair's gates
+are refreshed, and hold A then tracks for 15 ns at -50 dBm to leave its
+power-up level. It then tracks while the carrier steps through -54, -50,
+-46, -38 and -26 dBm at the modulator output (10, 10, 10, 20 and 16 ns),
+and takes two samples as probe A does, at -50 and -46 dBm. Hold A is read
+against the dummy output (see the note on hold settling). The settled
+level of each carrier level and the detector and hold time constants are
+fitted to the whole record, and the law is then fitted to the settled
+levels.
 
 ## 2 Length of the refresh
 
@@ -59,3 +60,42 @@ detector output sits at vdd. After power-up the detector's bias and
 coupling capacitors settle for hundreds of nanoseconds (the whole-circuit
 bench waits 400 ns before its first decision), which the fit's settling
 terms take up.
+
+## 4 Probe range
+
+The law was fitted from -54 to -46 dBm and used over the whole range
+that the search visits. With the committed nominal parameters its
+quadratic reached -0.03 V at 24 LSB from the optimum at tt and -1.2 V at
+ss_cold, and turned over near 28 LSB at ff_hot, where the model's
+decisions invert.
+
+The run now spans -54 to -26 dBm, which covers every probe at the
+estimate plus or minus 7 LSB with both axes inside the usable range, and
+the law takes the form
+
+    det_zero - det_span * r / (1 + r^det_shape)^(1/det_shape),  r = P / det_knee
+
+which is linear in power below the knee and bends over to det_zero -
+det_span above it. It is monotonic for any parameters, and the fit holds
+its high-power limit between the rails. The fit fails (ExtractError) when
+the settled levels turn back by more than 5 % of their swing, when the
+law leaves the rails between -52 and -26 dBm, or when it misses its
+points by more than 5 % of the swing.
+
+The transistor detector saturates above about -40 dBm. In the nominal
+runs below (extracted core, other blocks from their schematics) hold A
+against the dummy output falls by only 90 to 100 mV from -38 to -26 dBm
+at tt, and not at all at ss_cold, where the settled levels at both powers
+lie within 30 mV of vss and the law's limit is held at vss. The table
+gives the settled levels and the fitted law.
+
+| corner | -54 dBm | -50 dBm | -46 dBm | -38 dBm | -26 dBm | law misfit | held difference, -51 against -49 dBm |
+|---|---|---|---|---|---|---|---|
+| tt | 0.739 V | 0.712 V | 0.620 V | 0.125 V | 0.031 V | 4.7 mV | 27.3 mV |
+| ss_cold | 0.667 V | 0.636 V | 0.443 V | -0.060 V | -0.034 V | 33 mV | 53.6 mV |
+
+Two probes that both lie above about -40 dBm are therefore told apart by
+little more than the comparator's offset. The top bench's offsets put the
+first probes near -40 dBm, so the first decisions of a large leakage rest
+on the least resolved part of the law. Whether the detector path should
+reach further is a question for the detector's design.

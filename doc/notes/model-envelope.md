@@ -6,17 +6,28 @@ The model (model/gustiq.va, module `gustiq_model`) holds the carrier at the
 LO frequency as a phasor in volts peak across rfp and rfn. Each DAC code
 adds the carrier vectors of its magnitude bits at its sign, and code -0
 adds its own vector relative to +0, so the sign bit and the common-source
-dips at the LO crossings are carried by the vectors themselves. The idle
-carrier is the idle leakage plus both DAC carriers, and the full-scale
-carrier uses the leakage taken with the full-scale tone instead.
+dips at the LO crossings are carried by the vectors themselves. The
+differential I and Q baseband inputs add their complex gains, and the
+leakage moves from its idle vector to its full-scale vector with the
+squared baseband amplitude over the full scale squared, which a
+full-scale SSB tone holds at 1. The output phasor is a pair of nodes
+(car_x, car_y), so the sideband, the image and the carrier at full scale
+are read from the compiled model driven by the tone.
 
-The detector output follows the power of the idle carrier through
-det_zero + det_gain P + det_gain2 P^2 and a first-order low-pass of det_tau.
-Two hold nodes track it while samp_a or samp_b is high. The comparator
-output follows the sign of the held difference less cmp_threshold while
-latch is high and holds otherwise. Every state is a continuous integrator
-and every logic input is decided by a smooth step at half the supply, so
-the model has no event.
+The detector output follows the power of that phasor through the law and
+a first-order low-pass of det_tau, loaded by whichever hold capacitor
+tracks it. Two hold nodes track it while samp_a or samp_b is high. The
+comparator output follows the sign of the held difference less
+cmp_threshold while latch is high and holds otherwise. Every state is a
+continuous integrator and every logic input is decided by a smooth step
+at half the supply, so the model has no event.
+
+After calibration the model bench drives one period of a full-scale
+10 MHz SSB tone into the model at the returned codes and takes carrier,
+sideband and image from car_x and car_y. The residual is the sideband
+over the carrier, and the offsets before and after trim are the idle
+carrier in reset (codes +0, +0) and just after cal_done, turned into
+baseband volts by the gains that the same tone shows.
 
 ## 2 Parameters
 
@@ -26,20 +37,20 @@ bench. Units are SI.
 | parameter | meaning | taken from |
 |---|---|---|
 | leak_x, leak_y | idle carrier at codes +0, +0 | quads' output current, LO switching |
-| fs_leak_x, fs_leak_y | carrier with the full-scale tone | eight static points around the circle |
+| fs_leak_x, fs_leak_y | carrier with the full-scale tone | four static points around the circle |
+| gain_i_x, _y, gain_q_x, _y | carrier phasor per volt of differential baseband | sideband and image of the same four points |
+| full_scale | differential amplitude of the full-scale tone | fixed, 0.4 V |
 | dac_A_S_bK_x, _y | carrier vector of bit K, axis A, sign S | one code at a time, 1.5 ns each |
 | dac_A_neg_zero_x, _y | code -0 against +0 | same run |
-| sideband | wanted sideband at full scale | same eight points |
-| gain_i, gain_q | carrier per volt of DC baseband offset | 20 mV steps on each axis |
-| det_zero, det_gain, det_gain2, det_tau | detector law and time constant | rfamp and detector on the top level's output network |
-| hold_tau | hold tracking time constant | fixed at 1 ns |
+| det_zero, det_span, det_knee, det_shape | detector law | rfamp and detector on the top level's output network |
+| det_tau, hold_tau, hold_ratio | detector and hold time constants, hold load on the detector | same run, hold A switched as probe A |
 | cmp_threshold, cmp_polarity | held difference at which cmp flips, and its sense | comparator alone with the logic's az and latch timing |
 | logic_width, cmp_width, cmp_tau, hold_leak | smoothing of the steps, comparator speed, hold droop | fixed |
 
 The current phasor of the quads (zero-volt sources in their output leads)
 is turned into volts by the impedance of the output network, measured once
 per run on the first tone point. The transistor detector's
-output falls as the carrier grows, so det_gain is negative and
+output falls as the carrier grows, so det_span is positive and
 cmp_polarity is -1, and the comparator gives 1 when hold A is the lower.
 
 The current of each code is read over the last 0.5 ns of a 1.5 ns step.
@@ -64,9 +75,13 @@ small against the 27 mV held difference for -49 against -51 dBm.
 
 ## 3 Limitations
 
-The full-scale leakage is taken from static points rather than the 10 MHz
-tone. The two agreed within 0.06 LSB at tt and ss_cold, the only corners
-compared (see the note on the full-scale leakage). The difference between
+The full-scale leakage and the gains are taken from static points rather
+than the 10 MHz tone. The two agreed within 0.06 LSB at tt and ss_cold, the
+only corners compared (see the note on the full-scale leakage). The gains
+are those of the full-scale tone. In the nominal parameters of revision
+bd188e3 (model bench, extracted core) the sideband at full scale lay
+within 1.1 % of what the gains of a 20 mV offset step give, at every
+corner, so one gain serves both the tone and the offsets. The difference between
 the two hold capacitors of the transistor detector (switch charge,
 capacitor mismatch) is not part of the threshold, because the detector run
 tracks on hold A only. The vector run leaves out the rfamp, whose input

@@ -263,6 +263,7 @@ def law_samples(timeline, record, vdd):
         tracking[k] = segment["state"]["samp_a_o"] > vdd / 2
         if levels[k] < len(LAW_DBM):
             powers[levels[k]].append(abs(voltage_phasor(record, end - period, end)) ** 2)
+
     # Both hold capacitors return to the dummy output, so a held level is
     # taken against it, at the dummy's level at the end of the refresh.
     dummy = record["v(xdet.dum)"] - np.interp(start, record["time"], record["v(xdet.dum)"])
@@ -290,12 +291,13 @@ def extract_law(bench, impedance, common):
     for k, (level, kind, length) in enumerate(LAW_PLAN):
         if kind != "window":
             continue
-        start, stop = timeline.window(f"level{k}")
+        _, stop = timeline.window(f"level{k}")
         index = int(np.argmin(np.abs(ends - stop)))
         opened = int(np.argmin(np.abs(ends - (stop - length))))
         windows.append({"level_dbm": LAW_DBM[level], "opened": volts[opened], "measured": volts[index],
                         "model": dynamics["fitted"][index], "settled": dynamics["settled"][level]})
     law["hold_window_error_mv"] = 1e3 * max(abs(window["measured"] - window["model"]) for window in windows)
+
     # hold A at the end of each level's first visit, as simulated
     ended = {}
     for k, (level, kind, length) in enumerate(LAW_PLAN):

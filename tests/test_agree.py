@@ -46,3 +46,51 @@ def test_bad_sweeps_fail():
         extract.agreement_error([-40.0, float("nan")], [-40.0, -50.0])
     with pytest.raises(ExtractError):
         extract.agreement_error([-50.0, -48.0], [-50.0, -48.0])
+
+
+# ------------------------------------------------------------------------
+# Compiled model against a committed transistor sweep
+# ------------------------------------------------------------------------
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def agree_module():
+    sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+    import agree
+    import model
+    return agree, model
+
+
+def test_read_sweep_and_its_failures():
+    agree, _ = agree_module()
+    codes, transistor, code_q = agree.read_sweep(os.path.join(CASES, "agree_tt_sweep.txt"))
+    assert codes == list(range(-24, 25))
+    assert len(transistor) == 49
+    assert code_q == extract.Code.of(16)
+    assert transistor[20] == pytest.approx(-69.6292)
+    for name in ("agree_sweep_garbled.txt", "agree_sweep_short.txt", "agree_no_such_sweep.txt"):
+        with pytest.raises(ExtractError):
+            agree.read_sweep(os.path.join(CASES, name))
+
+
+def model_error(tmp_path, params):
+    agree, model = agree_module()
+    codes, transistor, code_q = agree.read_sweep(os.path.join(CASES, "agree_tt_sweep.txt"))
+    bench = model.Bench(str(tmp_path), "", "", 1.8)
+    predicted = agree.model_sweep(bench, params, code_q)
+    return extract.agreement_error(transistor, predicted)[0]
+
+
+def test_compiled_model_agrees_with_the_committed_sweep(tmp_path):
+    params = extract.read_params(os.path.join(CASES, "agree_tt_params.txt"))
+    assert abs(model_error(tmp_path, params)) <= 1.5
+
+
+def test_two_swapped_bits_of_the_model_fail_the_agreement(tmp_path):
+    params = extract.read_params(os.path.join(CASES, "agree_tt_params.txt"))
+    for sign in ("pos", "neg"):
+        for part in ("x", "y"):
+            low, high = f"dac_i_{sign}_b3_{part}", f"dac_i_{sign}_b4_{part}"
+            params[low], params[high] = params[high], params[low]
+    assert abs(model_error(tmp_path, params)) > 1.5

@@ -26,14 +26,14 @@ the blocks, as in the detector bench.
 
 | deck | blocks, in order | drive | parameters |
 |---|---|---|---|
-| benches/model_rf.sp | bias, mixcore, caldac I, caldac Q, tuning capacitors, coil, next stage | LO switching, stepped codes and baseband | leakage, carrier vectors, gains, full-scale leakage, sideband |
-| benches/model_law.sp | bias, tuning capacitors, rfamp, detector, coil, next stage | 2 GHz carrier current and the quads' common-mode current at 8 and 16 GHz | det_zero, det_gain, det_gain2, det_tau |
+| benches/model_rf.sp | bias, mixcore, caldac I, caldac Q, tuning capacitors, coil, next stage | LO switching, stepped codes and baseband | leakage, carrier vectors, gains, full-scale leakage, quads' common mode |
+| benches/model_law.sp | bias, tuning capacitors, rfamp, detector, coil, next stage | 2 GHz carrier current and the quads' common-mode current at 8 and 16 GHz | det_zero, det_span, det_knee, det_shape, det_tau, hold_tau, hold_ratio |
 | benches/model_cmp.sp | bias, comparator, hold-sized capacitors | held levels, az and latch of gustiq_cal | cmp_threshold, cmp_polarity |
 
 The law deck has no mixcore and no DAC. The quads are replaced as the
 detector bench replaces them, with 5 kohm and 100 fF a side, and their
-common-mode current takes the detector bench's figures for the corner, read
-from that bench's table. The vector deck has no detector path, so the
+common-mode current is that of the same sample's vector deck, the sum of
+the quads' output currents at 8 and 16 GHz at codes +0, +0. The vector deck has no detector path, so the
 rfamp's input no longer loads the tank. At ss_cold sample 5 this moved the
 output impedance from 42.66 ohm at -4.61 degrees to 42.87 ohm at -3.80
 degrees, and the fitted MSB vectors by 0.23 LSB (extracted core, old decks

@@ -36,7 +36,7 @@ TONE_STEPS    = 4
 TONE_S        = 2e-9
 TONE_WINDOW_S = 1e-9
 TONE_HZ       = 10e6
-TONE_POINTS   = 64
+TONE_POINTS   = 32
 
 # Law levels at the modulator output, from the probes at the optimum up to
 # both axes far off it. Hold A first tracks the carrier as it steps through
@@ -424,12 +424,16 @@ def compile_logic(directory):
 def tone_text(along):
     """One period of the full-scale SSB tone as PWL points, I as cosine and
     Q as minus sine."""
+    # Straight lines between the points lower the fundamental by sinc^2 of
+    # half a step, so the points are raised by as much.
+    half = math.pi / TONE_POINTS
+    amplitude = FULL_SCALE / (math.sin(half) / half) ** 2
     period = 1.0 / TONE_HZ
     points = []
     for k in range(TONE_POINTS + 1):
-        phase = 2 * math.pi * k / TONE_POINTS
+        phase = 2 * half * k
         value = math.cos(phase) if along == "i" else -math.sin(phase)
-        points.append(f"{k * period / TONE_POINTS:.9g} {FULL_SCALE * value:.9g}")
+        points.append(f"{k * period / TONE_POINTS:.9g} {amplitude * value:.9g}")
     return " ".join(points)
 
 

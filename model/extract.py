@@ -364,18 +364,26 @@ def hold_responses(drive, tracking, step, det_tau, hold_tau, hold_ratio):
     detector drive, with the drive constant over each step, from a state
     at rest. Two more columns give the responses to a unit initial
     detector and hold state."""
+    return batch_responses(drive, tracking, step, [(det_tau, hold_tau, hold_ratio)])[0]
+
+
+def batch_responses(drive, tracking, step, constants):
+    """hold_responses for each (det_tau, hold_tau, hold_ratio) of a list at
+    once."""
     drive = np.asarray(drive, dtype=float)
     steps, columns = drive.shape
-    modes = hold_steps(step, det_tau, hold_tau, hold_ratio)
-    state = np.zeros((2, columns + 2))
-    state[0, columns], state[1, columns + 1] = 1.0, 1.0
+    modes = [hold_steps(step, *values) for values in constants]
+    held = np.array([mode[0][0] for mode in modes]), np.array([mode[0][1] for mode in modes])
+    tracked = np.array([mode[1][0] for mode in modes]), np.array([mode[1][1] for mode in modes])
+    state = np.zeros((len(constants), 2, columns + 2))
+    state[:, 0, columns], state[:, 1, columns + 1] = 1.0, 1.0
     inputs = np.zeros(columns + 2)
-    output = np.empty((steps, columns + 2))
+    output = np.empty((len(constants), steps, columns + 2))
     for k in range(steps):
-        transition, source = modes[1] if tracking[k] else modes[0]
+        transition, source = tracked if tracking[k] else held
         inputs[:columns] = drive[k]
-        state = transition @ state + np.outer(source, inputs)
-        output[k] = state[1]
+        state = np.einsum("gij,gjc->gic", transition, state) + source[:, :, None] * inputs[None, None, :]
+        output[:, k] = state[:, 1]
     return output
 
 
@@ -404,20 +412,20 @@ def fit_hold_dynamics(step, levels, tracking, volts, loaded_taus, hold_taus, hol
     start = np.zeros(drive.shape[1] + 2)
     start[-1] = 1.0
 
-    def solve(det_tau, hold_tau, hold_ratio):
-        matrix = np.vstack([start, hold_responses(drive[1:], tracking[1:], step, det_tau, hold_tau, hold_ratio)])
-        solution, _, rank, _ = np.linalg.lstsq(matrix, volts, rcond=None)
-        if rank < matrix.shape[1]:
-            return None
-        fitted = matrix @ solution
-        return float(np.sqrt(np.mean((fitted - volts) ** 2))), solution, fitted
-
     def search(grid):
+        grid = list(grid)
+        constants = [(loaded / (1.0 + ratio), hold, ratio) for loaded, hold, ratio in grid]
+        responses = batch_responses(drive[1:], tracking[1:], step, constants)
         found = None
-        for loaded_tau, hold_tau, hold_ratio in grid:
-            result = solve(loaded_tau / (1.0 + hold_ratio), hold_tau, hold_ratio)
-            if result is not None and (found is None or result[0] < found[0]):
-                found = (result[0], (loaded_tau, hold_tau, hold_ratio), result[1], result[2])
+        for values, response in zip(grid, responses):
+            matrix = np.vstack([start, response])
+            solution, _, rank, _ = np.linalg.lstsq(matrix, volts, rcond=None)
+            if rank < matrix.shape[1]:
+                continue
+            fitted = matrix @ solution
+            misfit = float(np.sqrt(np.mean((fitted - volts) ** 2)))
+            if found is None or misfit < found[0]:
+                found = (misfit, values, solution, fitted)
         return found
 
     best = search((a, b, c) for a in loaded_taus for b in hold_taus for c in hold_ratios)

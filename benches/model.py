@@ -280,6 +280,9 @@ def extract_law(bench, impedance, common):
     ends, levels, tracking, volts, powers = law_samples(timeline, record, bench.vdd)
     dynamics = fit_hold_dynamics(1.0 / LO_HZ, levels, tracking, volts, LAW_LOADED, LAW_HOLD_TAUS, LAW_RATIOS)
     low, high = (peak_from_dbm(level) ** 2 for level in LAW_RANGE_DBM)
+    # The saturated levels settle slowly with the dummy output, and their
+    # fitted settled values can fall a little under vss, where the law is
+    # then held.
     settled = dynamics["settled"][:len(LAW_DBM)]
     law, law_misfit = fit_law(powers, settled, low, high, bench.vdd, LAW_KNEES, LAW_SHAPES)
     law["det_tau"] = dynamics["det_tau"]

@@ -465,10 +465,11 @@ def law_bend(power, knee, shape):
     return ratio / (1.0 + ratio ** shape) ** (1.0 / shape)
 
 
-def fit_law(powers, values, low, high, vdd, knees, shapes, tolerance=0.05):
+def fit_law(powers, values, low, high, vdd, knees, shapes, tolerance=0.05, below=0.1):
     """Detector law through settled outputs at several carrier powers. The
     outputs must move one way with power, where a step back of up to
-    tolerance times the whole swing is taken as a flat, saturated detector. The law's limit at
+    tolerance times the whole swing is taken as a flat, saturated detector.
+    An output up to below volts under vss is taken at vss. The law's limit at
     high power is held between the rails, and the law must pass its points
     and stay between the rails from power low to power high."""
     powers = np.asarray(powers, dtype=float)
@@ -481,6 +482,10 @@ def fit_law(powers, values, low, high, vdd, knees, shapes, tolerance=0.05):
     powers, values = powers[order], values[order]
     if np.any(np.diff(powers) <= 0):
         raise ExtractError("two law points share one power")
+    if np.any(values < -below) or np.any(values > vdd + below):
+        raise ExtractError(f"a settled detector output lies outside the rails ({values.min():.3f} to "
+                           f"{values.max():.3f} V)")
+    values = np.clip(values, 0.0, vdd)
     direction = np.sign(values[-1] - values[0])
     if direction == 0 or np.any(np.diff(values) * direction < -tolerance * abs(values[-1] - values[0])):
         raise ExtractError("the detector output turns over within the probe range")

@@ -219,6 +219,15 @@ def test_law_fit_refuses_a_turn_over():
     extract.fit_law(POWERS, values, 1.2e-6, 5e-4, 1.8, np.geomspace(1e-6, 1.0, 31), np.geomspace(0.5, 16, 11))
 
 
+def test_law_fit_holds_a_saturated_detector_at_vss():
+    values = extract.law_value(LAW, POWERS)
+    values[-2:] = [-0.04, -0.05]
+    law, _ = extract.fit_law(POWERS, values, 1.2e-6, 5e-4, 1.8, np.geomspace(1e-6, 1.0, 61),
+                             np.geomspace(0.5, 16, 21))
+    curve = extract.law_value(law, np.geomspace(1.2e-6, 5e-4, 50))
+    assert curve.min() >= 0.0 and curve.min() < 0.02
+
+
 def test_law_fit_refuses_a_law_below_vss():
     values = extract.law_value(LAW, POWERS) - 0.5
     with pytest.raises(ExtractError):

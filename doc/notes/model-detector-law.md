@@ -83,7 +83,8 @@ law leaves the rails between -52 and -26 dBm, or when it misses its
 points by more than 5 % of the swing.
 
 The transistor detector saturates above about -40 dBm. In the nominal
-runs below (extracted core, other blocks from their schematics) hold A
+model runs of revision 21f35a9 (extracted core, other blocks from their
+schematics) hold A
 against the dummy output falls by only 90 to 100 mV from -38 to -26 dBm
 at tt, and not at all at ss_cold, where the settled levels at both powers
 lie within 30 mV of vss and the law's limit is held at vss. The table

@@ -36,9 +36,10 @@ level of each carrier level, a slope and two decaying exponentials for
 the settling from power-up. A synthetic record with known time constants
 and levels is recovered in the project's tests.
 
-The table below gives the fit of the nominal model runs (block runs with
-the extracted core, every other block from its schematic, revision
-after this note, `signoff sim ... model --samples 0`). The window figure
+The table below gives the fit of the nominal model runs of revision
+21f35a9 (`signoff sim signoff/gustiq.toml model --corner C --samples 0`,
+block runs with the extracted core and every other block from its
+schematic). The window figure
 is the fraction of a step that the fitted model's hold A has covered at
 the end of a 25 ns window. The hold error is the largest difference
 between the model and the transistors at the end of the two probe A

@@ -88,3 +88,51 @@ and part within 10 ns after it. The cause was not found, and the
 comparator's input level follows it. Rerun with the sign-off's ngspice
 settings and the wider fit, the sample gave a threshold of -0.15 mV and a
 residual of 59.4 dBc.
+
+## Law over the probe range and cuts
+
+The law run now spans -54 to -26 dBm and ends with two probe A samples
+(216 ns against 78 ns before), and the calibration drives one period of
+the full-scale tone through the model. To pay for it, four cuts were
+made, each checked against the uncut run on the same blocks (nominal,
+extracted core, other blocks from their schematics, revisions cb34ead
+and 21f35a9).
+
+| cut | check against the uncut run |
+|---|---|
+| law run at a 20 ps maximum step instead of 10 ps | tt and ss_cold, same law record: held difference for -51 against -49 dBm 27.30 and 53.54 mV against 27.30 and 53.44 mV, law at -50 dBm within 2.5 mV, the hold's 25 ns window within 0.3 % |
+| four tone points instead of eight (45 ns of vector run instead of 54) | tt, two vector runs side by side: DAC vectors equal, full-scale leakage within 0.002 LSB, sideband within 0.02 dB; at every corner the four points taken out of an eight-point run gave the full-scale leakage within 0.02 LSB |
+| comparator probes of 0, 0.8, 2 and 4 mV either way instead of 0, 0.4, 1, 2 and 4 mV | tt and ss_cold: thresholds of +0.4 and -0.4 mV against 0 and -0.2 mV, the same returned codes and residuals within 0.5 dB |
+| hold fit of every candidate time constant at once | the same fitted constants at every corner to nine digits, 1.2 s of Python instead of about 10 s |
+
+Shorter law levels (8 to 16 ns) and a shorter start were tried and
+dropped, because the law at ss_cold then turned over within the probe
+range. A 10 ns maximum step in the comparator run cost more than 5 ns.
+
+The table below compares the model bench of revision bd188e3 with that
+of revision b134ced, run side by side on one machine at the same time
+(`signoff sim signoff/gustiq.toml model --corner C --samples 0`, one
+ngspice thread each, nominal).
+
+| corner | part | bd188e3, CPU s | b134ced, CPU s |
+|---|---|---|---|
+| tt | vectors | 33.86 | 25.13 |
+| tt | law | 9.44 | 15.41 |
+| tt | comparator | 9.18 | 8.76 |
+| tt | calibration | 0.51 | 0.94 |
+| tt | simulations, total | 52.99 | 50.24 |
+| tt | wall time of the bench | 53.36 | 52.69 |
+| ss_cold | vectors | 34.40 | 24.96 |
+| ss_cold | law | 11.71 | 16.37 |
+| ss_cold | comparator | 8.81 | 7.96 |
+| ss_cold | calibration | 0.57 | 0.85 |
+| ss_cold | simulations, total | 55.49 | 50.13 |
+| ss_cold | wall time of the bench | 56.06 | 52.24 |
+
+The run is 5 to 10 % cheaper in simulation and 1 to 7 % shorter in wall
+time, with the law now over the whole probe range. Residuals of the
+two revisions were 64.43 against 64.45 dB at tt and 64.83 against
+64.37 dB at ss_cold, with the same returned codes (0, 0). The settle
+figure rose from 56 to 65 clocks at both corners (16 to 19 decisions),
+because the search dithers about an optimum at 0, 0 and the threshold
+and the hold constants both moved.

@@ -160,8 +160,9 @@ def threshold(offset_lsb):
 
 def model_card(case):
     # The DAC puts +-2^b LSB on x for I and on y for Q, and the leakage
-    # cancels the DAC at the case's optimum. A knee of 1 V^2 keeps the law
-    # linear in power over the probes.
+    # cancels the DAC at the case's optimum. A knee of 1e6 V^2 keeps the law
+    # linear in power to 1e-11 over the probes, since some cases sit on a
+    # tie of the threshold.
     values = {"leak_x": -case["oi"] * LSB, "leak_y": -case["oq"] * LSB,
               "fs_leak_x": -case["oi"] * LSB, "fs_leak_y": -case["oq"] * LSB}
     for axis, along in (("i", "x"), ("q", "y")):
@@ -172,7 +173,7 @@ def model_card(case):
                     values[f"dac_{axis}_{sign}_b{bit}_{component}"] = size
         values[f"dac_{axis}_neg_zero_x"] = 0.0
         values[f"dac_{axis}_neg_zero_y"] = 0.0
-    values.update(det_zero=DET_ZERO, det_span=-DET_GAIN, det_knee=1.0, det_shape=1.0, det_tau=DET_TAU,
+    values.update(det_zero=DET_ZERO, det_span=-DET_GAIN * 1e6, det_knee=1e6, det_shape=1.0, det_tau=DET_TAU,
                   hold_tau=HOLD_TAU, cmp_threshold=threshold(case["offset"]))
     # ngspice drops an OSDI parameter written against an opening
     # parenthesis, so the card has none.

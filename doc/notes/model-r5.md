@@ -38,23 +38,25 @@ parameters of the first block decks, which held every block and took a
 The run below was made after the law was fitted over -54 to -26 dBm, the
 hold's settling was fitted, and the residual was taken from the compiled
 model's response to the full-scale tone (`make model-r5` on revision
-21f35a9, with the nominal parameters of that revision). The logic is the
+c75a4f4, with the nominal parameters of that revision). The logic is the
 one of that revision, with three clocks a decision. The run now prints
 which of the clamp (a code at +-24) and the decision cap raised each
 cal_fail.
 
 | figure | value |
 |---|---|
-| threshold at the row's edge | 13.06 mV |
+| threshold at the row's edge | 13.03 mV |
 | cases | 98 |
 | cases ending with cal_fail | 32 |
 | raised by a code at the clamp | 32 |
 | raised by the decision cap | 0 |
 | leakage over which cal_fail stayed low | -15.5 to +16.2 LSB on both axes |
-| worst residual | 40.34 dBc (I +8.6, Q +8.6 LSB, threshold negative, codes 7 and 8, settle 56 clocks, cal_fail 0) |
+| worst residual | 40.35 dBc (I +8.6, Q +8.6 LSB, threshold negative, codes 7 and 8, settle 56 clocks, cal_fail 0) |
 
 Every cal_fail came from the clamp, at grid points of -23 or +23 LSB on
 one axis at least, and no case reached the cap of 60 decisions. The law at
 ss_hot is steeper near -50 dBm than the earlier fit over -54 to -46 dBm
 gave, so the held difference for -49 against -51 dBm, and with it the
-threshold at the row's edge, rose from 8.56 to 13.06 mV.
+threshold at the row's edge, rose from 8.56 to 13.03 mV. The same run on
+revision 21f35a9, before saturated law levels were held at vss, gave the
+same counts, 13.06 mV and 40.34 dBc.

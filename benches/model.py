@@ -32,6 +32,8 @@ TMAX_S        = 10e-12
 LAW_TMAX_S    = 20e-12
 ZERO_S        = 4e-9
 CODE_S        = 1.5e-9
+GAIN_S        = 1.5e-9
+GAIN_STEP     = 0.02
 TONE_STEPS    = 4
 TONE_S        = 2e-9
 TONE_WINDOW_S = 1e-9
@@ -139,14 +141,18 @@ def tone_phases():
 
 
 def vector_timeline(vdd, offset_i, offset_q):
-    """Codes of every bit at each sign on both axes, then static points of
-    the full-scale tone around the circle."""
+    """Codes of every bit at each sign on both axes, a small offset step on
+    each axis, then static points of the full-scale tone around the
+    circle."""
     timeline = Timeline(vector_state(vdd, offset_i, offset_q))
     timeline.add("zero", ZERO_S, WINDOW_S)
     for axis in AXES:
         for name, code in code_segments(axis):
             timeline.add(name, CODE_S, WINDOW_S, **code_drive(axis, code, vdd))
         timeline.add(f"{axis}_back", 0.5e-9, 0.0, **code_drive(axis, Code(0, 0), vdd))
+    timeline.add("zero_end", 1.0e-9, WINDOW_S)
+    timeline.add("gain_i", GAIN_S, WINDOW_S, bi=offset_i + GAIN_STEP)
+    timeline.add("gain_q", GAIN_S, WINDOW_S, bi=offset_i, bq=offset_q + GAIN_STEP)
 
     # Eight points of 2 ns came within 0.06 LSB of the 10 MHz tone at tt
     # and ss_cold, and four within 0.002 LSB of eight.
@@ -206,6 +212,9 @@ def extract_vectors(bench, offset_i, offset_q):
         raise ExtractError("the image is not well below the sideband: tone sense is wrong")
     params["fs_leak_x"], params["fs_leak_y"] = full.real, full.imag
     for axis, gain in zip(AXES, gains_from_tone(sideband, image)):
+        params[f"fs_gain_{axis}_x"], params[f"fs_gain_{axis}_y"] = gain.real, gain.imag
+    for axis in AXES:
+        gain = impedance * (current[f"gain_{axis}"] - current["zero_end"]) / GAIN_STEP
         params[f"gain_{axis}_x"], params[f"gain_{axis}_y"] = gain.real, gain.imag
     params["full_scale"] = FULL_SCALE
     params["impedance_ohm"] = abs(impedance)

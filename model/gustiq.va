@@ -25,15 +25,21 @@ module gustiq_model(vdd, vss, bip, bin, bqp, bqn,
   // ----------------------------------------------------------------------
   // Modulator
   // ----------------------------------------------------------------------
-  // carrier phasor per volt of differential baseband, each axis
-  parameter real gain_i_x   =  0.164;
-  parameter real gain_i_y   =  0.0;
-  parameter real gain_q_x   =  0.0;
-  parameter real gain_q_y   =  0.164;
-  parameter real full_scale =  0.4     from (0:inf);
+  // carrier phasor per volt of differential baseband, each axis, for a
+  // small input and for the full-scale tone
+  parameter real gain_i_x    =  0.164;
+  parameter real gain_i_y    =  0.0;
+  parameter real gain_q_x    =  0.0;
+  parameter real gain_q_y    =  0.164;
+  parameter real fs_gain_i_x =  0.164;
+  parameter real fs_gain_i_y =  0.0;
+  parameter real fs_gain_q_x =  0.0;
+  parameter real fs_gain_q_y =  0.164;
+  parameter real full_scale  =  0.4     from (0:inf);
 
-  // The leakage moves from its idle to its full-scale vector with the
-  // baseband's squared amplitude, which an SSB tone holds constant.
+  // The gains and the leakage move from their small-signal values to
+  // those of the full-scale tone with the baseband's squared amplitude,
+  // which an SSB tone holds constant.
   parameter real leak_x     = 0.0;
   parameter real leak_y     = 0.0;
   parameter real fs_leak_x  = 0.0;
@@ -181,8 +187,10 @@ module gustiq_model(vdd, vss, bip, bin, bqp, bqn,
                  + bq2 * dac_q_neg_b2_y + bq3 * dac_q_neg_b3_y + bq4 * dac_q_neg_b4_y);
 
     // output phasor at the LO
-    c_x = leak_x + (fs_leak_x - leak_x) * swing + di_x + dq_x + gain_i_x * x_i + gain_q_x * x_q;
-    c_y = leak_y + (fs_leak_y - leak_y) * swing + di_y + dq_y + gain_i_y * x_i + gain_q_y * x_q;
+    c_x = leak_x + (fs_leak_x - leak_x) * swing + di_x + dq_x
+        + (gain_i_x + (fs_gain_i_x - gain_i_x) * swing) * x_i + (gain_q_x + (fs_gain_q_x - gain_q_x) * swing) * x_q;
+    c_y = leak_y + (fs_leak_y - leak_y) * swing + di_y + dq_y
+        + (gain_i_y + (fs_gain_i_y - gain_i_y) * swing) * x_i + (gain_q_y + (fs_gain_q_y - gain_q_y) * swing) * x_q;
     V(car_x, vss) <+ c_x;
     V(car_y, vss) <+ c_y;
 

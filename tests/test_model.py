@@ -448,6 +448,7 @@ def test_compiled_model_sideband_follows_the_gain(tmp_path):
     doubled = dict(params)
     for name in ("gain_i_x", "gain_i_y", "gain_q_x", "gain_q_y"):
         doubled[name] *= 2.0
+        doubled["fs_" + name] *= 2.0
     result = cases.calibrate(str(tmp_path / "doubled"), doubled, 1.8)
     # the search runs at idle, so only the sideband moves
     assert (result["code_i"], result["code_q"]) == (nominal["code_i"], nominal["code_q"])

@@ -56,3 +56,37 @@ unchanged, while every I code of the transistor sweep pulls the carrier
 the other way. In a copy of the project with the patch applied, the bench
 at tt gave an error of 21.63 dB (worst at I code -5, 47 codes compared).
 The other corners were not run with the fault.
+
+## Compiled model
+
+The bench compared the transistors with a copy of the model's equations
+in Python, so a slip in the Verilog-A (two I bit vectors swapped, for
+example) left the error unchanged. The model's sweep is now an ngspice
+run of the compiled model (benches/model_sweep.sp) through the same codes
+and timing as the transistor sweep, with the top bench's offsets on the
+model's baseband inputs, and its carrier nodes are read at the end of
+each window. The model is fitted as the model bench fits it, at zero
+baseband, so the offsets reach its carrier through the fitted gains, and
+gustiq_cal returns the Q code against the model with the same offsets.
+
+The first form of the model carried only the gains of the full-scale
+tone. Its runs (`signoff sim signoff/gustiq.toml agree --samples 0`,
+revision c75a4f4, extracted core) gave 1.093 dB at tt and 3.397 dB at
+ss_cold, worst at I code -6, where the model's minimum lay about 0.3 LSB
+off the transistors' on I. The top bench's -22 mV on Q reaches the carrier
+through the small-signal gain, whose phase differs from the full-scale
+gain's by about half a degree at tt. The model now keeps both gains and
+moves from one to the other with the squared baseband amplitude, as its
+leakage does. The table gives the runs of the working tree after that
+change, nominal.
+
+| corner | error_db | worst at I code | returned codes (I, Q) | transistor minimum, dBm |
+|---|---|---|---|---|
+| tt | 0.424 | -3 | -4, +16 | -69.6 |
+| ss_cold | 0.223 | -6 | -4, +16 | -72.7 |
+
+The tt run's sweep and parameters are kept in tests/cases, where a test
+finds the same error from the compiled model and 10.5 dB with bits 3 and
+4 of the I axis swapped in the model card. The fault that swaps the I
+DAC's outputs in the top level (applied to a copy of revision 41ce5d3)
+gave 24.6 dB at tt.

@@ -95,6 +95,15 @@ gives the settled levels and the fitted law.
 | tt | 0.739 V | 0.712 V | 0.620 V | 0.125 V | 0.031 V | 4.7 mV | 27.3 mV |
 | ss_cold | 0.667 V | 0.636 V | 0.443 V | -0.060 V | -0.034 V | 33 mV | 53.6 mV |
 
+With mismatch the same happens further down. In a run of four ss_cold
+samples (`--seed 1 --samples 4`, revision b134ced) three stopped in the
+law fit, whose settled levels at -38 and -26 dBm lay 34 to 72 mV under
+vss. Those levels settle with the dummy output's slow recovery, which the
+model's single loaded time constant extrapolates too far, so a settled
+level up to 0.1 V under vss is now taken at vss before the law is fitted;
+further below, the fit still fails. The three samples' laws then missed
+their points by 11 to 14 mV rms.
+
 Two probes that both lie above about -40 dBm are therefore told apart by
 little more than the comparator's offset. The top bench's offsets put the
 first probes near -40 dBm, so the first decisions of a large leakage rest

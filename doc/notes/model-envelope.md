@@ -7,10 +7,10 @@ LO frequency as a phasor in volts peak across rfp and rfn. Each DAC code
 adds the carrier vectors of its magnitude bits at its sign, and code -0
 adds its own vector relative to +0, so the sign bit and the common-source
 dips at the LO crossings are carried by the vectors themselves. The
-differential I and Q baseband inputs add their complex gains, and the
-leakage moves from its idle vector to its full-scale vector with the
-squared baseband amplitude over the full scale squared, which a
-full-scale SSB tone holds at 1. The output phasor is a pair of nodes
+differential I and Q baseband inputs add their complex gains, and both the
+gains and the leakage move from their small-signal values to those of the
+full-scale tone with the squared baseband amplitude over the full scale
+squared, which a full-scale SSB tone holds at 1. The output phasor is a pair of nodes
 (car_x, car_y), so the sideband, the image and the carrier at full scale
 are read from the compiled model driven by the tone.
 
@@ -38,7 +38,8 @@ bench. Units are SI.
 |---|---|---|
 | leak_x, leak_y | idle carrier at codes +0, +0 | quads' output current, LO switching |
 | fs_leak_x, fs_leak_y | carrier with the full-scale tone | four static points around the circle |
-| gain_i_x, _y, gain_q_x, _y | carrier phasor per volt of differential baseband | sideband and image of the same four points |
+| gain_i_x, _y, gain_q_x, _y | carrier phasor per volt of a small differential baseband input | 20 mV steps on each axis |
+| fs_gain_i_x, _y, fs_gain_q_x, _y | the same for the full-scale tone | sideband and image of the same four points |
 | full_scale | differential amplitude of the full-scale tone | fixed, 0.4 V |
 | dac_A_S_bK_x, _y | carrier vector of bit K, axis A, sign S | one code at a time, 1.5 ns each |
 | dac_A_neg_zero_x, _y | code -0 against +0 | same run |
@@ -77,11 +78,13 @@ small against the 27 mV held difference for -49 against -51 dBm.
 
 The full-scale leakage and the gains are taken from static points rather
 than the 10 MHz tone. The two agreed within 0.06 LSB at tt and ss_cold, the
-only corners compared (see the note on the full-scale leakage). The gains
-are those of the full-scale tone. In the nominal parameters of revision
-bd188e3 (model bench, extracted core) the sideband at full scale lay
-within 1.1 % of what the gains of a 20 mV offset step give, at every
-corner, so one gain serves both the tone and the offsets. The difference between
+only corners compared (see the note on the full-scale leakage). In the
+nominal parameters of revision bd188e3 (model bench, extracted core) the
+sideband at full scale lay within 1.1 % of what the gains of a 20 mV
+offset step give, at every corner. A model with the full-scale gains
+alone still put the top bench's offsets about 0.3 LSB off on I at
+ss_cold, where the agreement bench then read 3.4 dB (see the note on the
+model's agreement), so the small-signal gains are kept beside them. The difference between
 the two hold capacitors of the transistor detector (switch charge,
 capacitor mismatch) is not part of the threshold, because the detector run
 tracks on hold A only. The vector run leaves out the rfamp, whose input

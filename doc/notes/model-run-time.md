@@ -136,3 +136,18 @@ two revisions were 64.43 against 64.45 dB at tt and 64.83 against
 figure rose from 56 to 65 clocks at both corners (16 to 19 decisions),
 because the search dithers about an optimum at 0, 0 and the threshold
 and the hold constants both moved.
+
+The agreement bench then needed the small-signal gains back beside the
+full-scale ones (see the note on the model's agreement), which returns
+20 mV steps on each axis and 4 ns to the vector run. The same side-by-side
+comparison at tt on revision b9d8cd5, on a machine busier than before,
+gave 58.08 CPU s and 82.8 s of wall time for bd188e3 against 59.14 CPU s
+and 86.5 s for b9d8cd5 (vectors 36.23 against 32.54, law 11.09 against
+18.72, comparator 10.24 against 7.10, calibration 0.52 against 0.79 CPU
+s). The model bench is therefore back at about the cost of bd188e3, 2 %
+more in CPU and 4 % more in wall time at tt, and not cheaper.
+
+One more cut was tried and dropped. Codes whose step from the code
+before is 2 LSB or less (+1, +2, +4, -1, -2 and -4) held for 1 ns instead
+of 1.5 ns saved 8 % of the vector run at tt (two runs side by side), but
+moved the vector of bit 2 on Q by 0.14 LSB at ss_cold (0.03 LSB at tt).

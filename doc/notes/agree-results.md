@@ -77,13 +77,15 @@ off the transistors' on I. The top bench's -22 mV on Q reaches the carrier
 through the small-signal gain, whose phase differs from the full-scale
 gain's by about half a degree at tt. The model now keeps both gains and
 moves from one to the other with the squared baseband amplitude, as its
-leakage does. The table gives the runs of the working tree after that
-change, nominal.
+leakage does. The table gives the nominal runs of revision b9d8cd5, which
+made that change.
 
 | corner | error_db | worst at I code | returned codes (I, Q) | transistor minimum, dBm |
 |---|---|---|---|---|
 | tt | 0.424 | -3 | -4, +16 | -69.6 |
 | ss_cold | 0.223 | -6 | -4, +16 | -72.7 |
+| ss_hot | 0.056 | -3 | -4, +14 | -70.6 |
+| ff_hot | 0.204 | -2 | -4, +16 | -66.9 |
 
 The tt run's sweep and parameters are kept in tests/cases, where a test
 finds the same error from the compiled model and 10.5 dB with bits 3 and

@@ -59,4 +59,5 @@ ss_hot is steeper near -50 dBm than the earlier fit over -54 to -46 dBm
 gave, so the held difference for -49 against -51 dBm, and with it the
 threshold at the row's edge, rose from 8.56 to 13.03 mV. The same run on
 revision 21f35a9, before saturated law levels were held at vss, gave the
-same counts, 13.06 mV and 40.34 dBc.
+same counts, 13.06 mV and 40.34 dBc, and on revision c13040d, whose model
+keeps the small-signal gains, the same counts, 13.03 mV and 40.35 dBc.

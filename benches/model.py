@@ -494,9 +494,15 @@ def calibrate(bench, params, offset_i=0.0, offset_q=0.0):
     rises = np.nonzero(latch[1:] & ~latch[:-1])[0]
     decisions = int(np.count_nonzero(record["time"][rises + 1] < done_time))
 
-    clocks = [150e-9 + k * CLOCK_S for k in range(settle + 1)]
-    trajectory = [(k, i.value, q.value) for k, (i, q) in
-                  enumerate(logic_codes(record, bench.vdd, [t + CLOCK_S / 2 for t in clocks]))]
+    # codes, latch and cal_done in the middle of each half clock, up to the
+    # clock after the one that raised cal_done
+    halves = [(k, half) for k in range(settle + 2) for half in (0, 1)]
+    moments = [150e-9 + (k + 0.25 + 0.5 * half) * CLOCK_S for k, half in halves]
+    latched = np.interp(moments, record["time"], record["v(latch_o)"]) > 0.5 * bench.vdd
+    finished = np.interp(moments, record["time"], record["v(done_o)"]) > 0.5 * bench.vdd
+    trajectory = [(k, half, i.value, q.value, int(latch_now), int(done_now))
+                  for (k, half), (i, q), latch_now, done_now in
+                  zip(halves, logic_codes(record, bench.vdd, moments), latched, finished)]
     return {"code_i": code_i, "code_q": code_q, "settle": settle, "decisions": decisions,
             "cal_fail": int(record["v(fail_o)"][-1] > 0.5 * bench.vdd), "trajectory": trajectory,
             "before": before, "after": after, "full": full, "sideband": sideband, "image": image,
@@ -524,9 +530,10 @@ def environment():
 
 def write_outputs(bench, law, law_rows, result):
     with open(os.path.join(bench.directory, "trajectory.txt"), "w") as handle:
-        handle.write("# clock code_i code_q, gustiq_cal against the envelope model\n")
-        for clock, code_i, code_q in result["trajectory"]:
-            handle.write(f"{clock} {code_i} {code_q}\n")
+        handle.write("# clock half code_i code_q latch cal_done, gustiq_cal against the envelope model, "
+                     "sampled in the middle of each half clock\n")
+        for row in result["trajectory"]:
+            handle.write(" ".join(str(value) for value in row) + "\n")
     with open(os.path.join(bench.directory, "detector_law.txt"), "w") as handle:
         handle.write("# carrier_dbm detector_v, law of the model fitted to the transistor detector\n")
         for level, volts in law_curve(law):

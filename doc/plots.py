@@ -20,17 +20,21 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import dnl  # noqa: E402
 import spectrum  # noqa: E402
 
-LO_HZ = 2.0e9
-BASEBAND_HZ = 10.0e6
-CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
-RESIDUAL_ROW = "residual_carrier"
-RESIDUAL_LIMIT_DB = 40.0
-SAMPLES = 40
-DNL_LIMIT_LSB = 0.5
-CODE_RANGE = 31
+LO_HZ              = 2.0e9
+BASEBAND_HZ        = 10.0e6
+CORNERS            = ("tt", "ss_cold", "ss_hot", "ff_hot")
+RESIDUAL_ROW       = "residual_carrier"
+RESIDUAL_LIMIT_DB  = 40.0
+SAMPLES            = 40
+DNL_LIMIT_LSB      = 0.5
+CODE_RANGE         = 31
+PROBE_STEP         = 7
+CLOCK_NS           = 50
+LAW_AGREEMENT_V    = 5e-3
+TRAJECTORY_COLUMNS = ("clock", "half", "code_i", "code_q", "latch", "cal_done")
 
 FIGURE_SIZE = (6.4, 3.6)
-DPI = 100
+DPI         = 100
 
 
 class PlotError(Exception):
@@ -100,15 +104,24 @@ def read_tx(run):
 # ------------------------------------------------------------------------
 
 def read_columns(path, names):
-    """Rows of whitespace-separated numbers, one column a name; lines that
-    start with # are headers."""
+    """Rows of whitespace-separated numbers under a header line that names
+    the columns (# name name, description); later lines that start with #
+    are comments."""
     if not os.path.isfile(path):
         raise PlotError(f"no file {path}")
     rows = []
+    header = None
     with open(path) as handle:
         for number, line in enumerate(handle, 1):
             text = line.strip()
-            if not text or text.startswith("#"):
+            if not text:
+                continue
+            if header is None:
+                header = text[1:].split(",")[0].split() if text.startswith("#") else []
+                if header != list(names):
+                    raise PlotError(f"{path}:{number}: header does not name the columns {' '.join(names)}")
+                continue
+            if text.startswith("#"):
                 continue
             fields = text.split()
             if len(fields) != len(names):
@@ -153,16 +166,20 @@ def read_detector_law(run):
     return table[:, 0], table[:, 1]
 
 
-def read_trajectory(run):
-    path = os.path.join(run, "trajectory.txt")
-    table = read_columns(path, ("clock", "code_i", "code_q"))
-    if np.any(table != np.round(table)):
-        raise PlotError(f"{path}: clock or code is not an integer")
+def read_detector_hold(run):
+    """Hold A of the transistor detector at the end of each law level,
+    checked against the law of the same run."""
+    path = os.path.join(run, "detector_hold.txt")
+    table = read_columns(path, ("carrier_dbm", "measured_v", "settled_v", "law_v"))
     if np.any(np.diff(table[:, 0]) <= 0):
-        raise PlotError(f"{path}: clock does not rise")
-    if np.any(np.abs(table[:, 1:]) > CODE_RANGE):
-        raise PlotError(f"{path}: code outside -{CODE_RANGE} to +{CODE_RANGE}")
-    return table[:, 0].astype(int), table[:, 1].astype(int), table[:, 2].astype(int)
+        raise PlotError(f"{path}: carrier power does not rise")
+    carrier, law = read_detector_law(run)
+    if table[0, 0] < carrier[0] or table[-1, 0] > carrier[-1]:
+        raise PlotError(f"{path}: levels outside the law's range")
+    error = np.abs(np.interp(table[:, 0], carrier, law) - table[:, 3]).max()
+    if error > LAW_AGREEMENT_V:
+        raise PlotError(f"{path}: law column is {error * 1e3:.1f} mV off detector_law.txt")
+    return table[:, 0], table[:, 1], table[:, 2]
 
 
 WHERE = re.compile(r"^(\w+) sample (\d+)$")
@@ -206,6 +223,92 @@ def read_residual(spec, row=RESIDUAL_ROW, samples=SAMPLES):
         if sorted(values) != list(range(1, samples + 1)):
             raise PlotError(f"{path}: {row} has {len(values)} samples at {corner}, expected {samples}")
     return {corner: np.array([values[k] for k in sorted(values)]) for corner, values in found.items()}
+
+
+# ------------------------------------------------------------------------
+# Calibration trajectory
+# ------------------------------------------------------------------------
+
+def read_trajectory(run):
+    """Codes, latch and cal_done of each clock from the half-clock rows."""
+    path = os.path.join(run, "trajectory.txt")
+    table = read_columns(path, TRAJECTORY_COLUMNS)
+    if np.any(table != np.round(table)):
+        raise PlotError(f"{path}: a clock, code or flag is not an integer")
+    table = table.astype(int)
+    clock, half, codes, latch, done = table[:, 0], table[:, 1], table[:, 2:4], table[:, 4], table[:, 5]
+    if np.any((half < 0) | (half > 1)) or np.any((latch < 0) | (latch > 1)) or np.any((done < 0) | (done > 1)):
+        raise PlotError(f"{path}: half, latch or cal_done is not 0 or 1")
+    steps = np.diff(2 * clock + half)
+    if np.any(steps <= 0):
+        raise PlotError(f"{path}: clock does not rise")
+    if clock[0] != 0 or half[0] != 0 or np.any(steps != 1) or half[-1] != 1:
+        raise PlotError(f"{path}: half clocks missing")
+    if np.any(np.abs(codes) > CODE_RANGE):
+        raise PlotError(f"{path}: code outside -{CODE_RANGE} to +{CODE_RANGE}")
+
+    first, second = slice(0, None, 2), slice(1, None, 2)
+    if np.any(codes[first] != codes[second]):
+        raise PlotError(f"{path}: a code changes inside a clock")
+    if np.any(latch[second]):
+        raise PlotError(f"{path}: latch high in a second half")
+    if np.any(done[first] != done[second]):
+        raise PlotError(f"{path}: cal_done changes inside a clock")
+    if not done[-1] or np.any(np.diff(done) < 0):
+        raise PlotError(f"{path}: cal_done does not rise once and stay high")
+    return {"clock": clock[first], "code": codes[first], "latch": latch[first].astype(bool),
+            "done": done[first].astype(bool)}
+
+
+def trace_search(record):
+    """Probes, idle latch clocks and estimates, clock by clock.
+
+    An estimate moves by 8 LSB at most, so only a probe A followed by its
+    probe B raises a code by twice the probe step from one clock to the
+    next. The unprobed axis shows its estimate and an idle latch clock
+    keeps the probe B codes. Both estimates are zero until the first
+    probe, while I waits at its first probe A.
+    """
+    codes = record["code"]
+    count = len(codes)
+    role = np.zeros((count, 2), dtype=int)
+    for clock in range(count - 1):
+        for axis in range(2):
+            if codes[clock + 1, axis] - codes[clock, axis] != 2 * PROBE_STEP:
+                continue
+            if role[clock].any() or role[clock + 1].any():
+                raise PlotError(f"clock {clock}: two probes at once")
+            role[clock, axis] = -1
+            role[clock + 1, axis] = 1
+
+    probe_b = np.zeros(count, dtype=bool)
+    probe_b[1:] = (role[:-1] == 1).any(axis=1)
+    wrong = np.nonzero(probe_b != record["latch"])[0]
+    if len(wrong):
+        clock = wrong[0]
+        problem = "latch without a probe B before it" if record["latch"][clock] else "no latch after probe B"
+        raise PlotError(f"clock {clock}: {problem}")
+    done = int(np.argmax(record["done"]))
+    if role[done:].any():
+        raise PlotError(f"clock {done}: probes after cal_done")
+    if not role.any():
+        raise PlotError("no probe pair")
+
+    idle = probe_b & ~role.any(axis=1) & (codes == np.roll(codes, 1, axis=0)).all(axis=1)
+    idle[done:] = False
+    estimate = np.zeros((count, 2), dtype=int)
+    current = [0, 0]
+    started = False
+    for clock in range(count):
+        started = started or role[clock].any()
+        for axis in range(2):
+            if role[clock, axis]:
+                current[axis] = codes[clock, axis] - role[clock, axis] * PROBE_STEP
+            elif started and not (idle[clock] and role[clock - 1, axis]):
+                current[axis] = codes[clock, axis]
+        estimate[clock] = current
+    return {"role": role, "idle": idle, "estimate": estimate, "done": done,
+            "decisions": int(record["latch"].sum())}
 
 
 # ------------------------------------------------------------------------
@@ -320,27 +423,72 @@ def plot_dac(runs, path):
     save(plt, figure, path)
 
 
-def plot_detector(run, path):
-    carrier, output = read_detector_law(run)
+def detector_figure(run):
+    carrier, law = read_detector_law(run)
+    levels, measured, settled = read_detector_hold(run)
     plt = pyplot()
     figure, axes = plt.subplots(figsize=FIGURE_SIZE)
-    axes.plot(carrier, output * 1e3, marker="o", ms=2, lw=0.8)
+    axes.plot(carrier, law, color="C0", lw=1.0, label="fitted law, model", zorder=1)
+    axes.plot(levels, measured, "o", color="C3", ms=4, label="measured, transistors (end of level)", zorder=3)
+    axes.plot(levels, settled, "o", mfc="none", color="C3", ms=6,
+              label="settled, transistors (fitted to the record)", zorder=2)
     axes.set_xlabel("carrier at the output (dBm)")
-    axes.set_ylabel("detector output (mV)")
+    axes.set_ylabel("hold A of the detector (V)")
     axes.set_title(f"Detector law, {place(run)}", fontsize=8)
+    axes.legend(fontsize=7)
+    return plt, figure
+
+
+def plot_detector(run, path):
+    plt, figure = detector_figure(run)
     save(plt, figure, path)
 
 
-def plot_trajectory(run, path):
-    clocks, code_i, code_q = read_trajectory(run)
+def trajectory_figure(run):
+    record = read_trajectory(run)
+    search = trace_search(record)
+    count = len(record["clock"])
+    edges = np.arange(count + 1)
+    done = search["done"]
+
     plt = pyplot()
-    figure, axes = plt.subplots(figsize=FIGURE_SIZE)
-    axes.step(clocks, code_i, where="post", label="I", lw=0.9)
-    axes.step(clocks, code_q, where="post", label="Q", lw=0.9)
-    axes.set_xlabel("clock")
-    axes.set_ylabel("signed code")
-    axes.set_title(f"Calibration trajectory, {place(run)}", fontsize=8)
-    axes.legend(fontsize=7)
+    from matplotlib.ticker import MultipleLocator
+    figure, panels = plt.subplots(3, 1, sharex=True, figsize=(FIGURE_SIZE[0], 4.8),
+                                  gridspec_kw={"height_ratios": [3, 3, 1]})
+    for axis, (panel, name) in enumerate(zip(panels, ("I", "Q"))):
+        codes = record["code"][:, axis]
+        estimate = search["estimate"][:, axis]
+        panel.stairs(codes, edges, color="0.6", lw=0.7, label="code on the DAC")
+        panel.stairs(estimate, edges, color="C0", lw=1.5, label="estimate e")
+        for role, marker, color, label in ((-1, "v", "C2", "probe A, e - 7"), (1, "^", "C3", "probe B, e + 7")):
+            where = np.nonzero(search["role"][:, axis] == role)[0]
+            panel.plot(where + 0.5, codes[where], marker, color=color, ms=3.5, ls="none", label=label)
+        panel.axvline(done, color="0.2", lw=0.8, ls="--")
+        panel.set_ylabel(f"{name} code (LSB)")
+    panels[0].legend(fontsize=6, ncol=4, loc="lower left", bbox_to_anchor=(0, 1.0), frameon=False)
+
+    strip = panels[2]
+    half = np.arange(2 * count + 1) / 2
+    latch = np.repeat(record["latch"].astype(float), 2)
+    latch[1::2] = 0
+    strip.stairs(latch * 0.8 + 1.2, half, baseline=1.2, color="C1", lw=0.8)
+    strip.stairs(record["done"] * 0.8, edges, baseline=0, color="0.2", lw=0.8)
+    strip.set_yticks([0.4, 1.6], ["cal_done", "latch"])
+    strip.set_ylim(-0.2, 2.2)
+    strip.grid(False)
+    strip.set_xlabel(f"clocks of {CLOCK_NS} ns from the first rising edge after reset release")
+    strip.set_xlim(0, count)
+    strip.xaxis.set_minor_locator(MultipleLocator(1))
+    strip.xaxis.set_major_locator(MultipleLocator(4 if count <= 60 else 10))
+
+    title = (f"Calibration trajectory, {place(run)}, {search['decisions']} decisions, "
+             f"cal_done at clock {done}, codes {search['estimate'][-1, 0]:+d} and {search['estimate'][-1, 1]:+d}")
+    figure.suptitle(title, fontsize=8)
+    return plt, figure
+
+
+def plot_trajectory(run, path):
+    plt, figure = trajectory_figure(run)
     save(plt, figure, path)
 
 
@@ -407,8 +555,8 @@ def run_all(args):
     read_tx(tx)
     for run in dac:
         read_dac(run)
-    read_detector_law(args.model)
-    read_trajectory(args.model)
+    read_detector_hold(args.model)
+    trace_search(read_trajectory(args.model))
     read_residual(args.spec)
     if not os.path.isfile(args.gds):
         raise PlotError(f"no layout {args.gds}")

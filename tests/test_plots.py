@@ -248,7 +248,7 @@ def test_trajectory_of_other_axis_order(tmp_path):
     (model / "trajectory.txt").write_text("\n".join(lines) + "\n")
     search = plots.trace_search(plots.read_trajectory(model))
     assert list(search["estimate"][:, 1]) == ESTIMATE_I
-    assert list(search["estimate"][:, 0][:8]) == [0] * 8
+    assert list(search["estimate"][:, 0]) == ESTIMATE_Q
 
 
 def test_trajectory_of_model_run(tmp_path):

@@ -339,9 +339,9 @@ samples at tt.
 6 Calibration sequence
 ======================
 
-The logic trims the I and Q codes in turn from a reset. Its timing, given
-below in clocks of 50 ns, is that of ``gustiq_cal`` and of the GUSTIQ
-architecture, section 5.
+The logic trims the I and Q codes in turn from a reset. Its timing is given
+below in clocks of 50 ns. A clock starts at its rising edge, and its
+falling edge lies 25 ns in.
 
 6.1 Start
 ---------
@@ -355,15 +355,15 @@ enabled.
 6.2 Decisions
 -------------
 
-Each decision takes 3 clocks, and decisions are pipelined so that a
-probe's settling overlaps the previous decision. The axes alternate at
-every decision until one axis stops, after which the other axis takes
-every decision. The table gives the outputs in each clock of a decision on
-one axis, whose estimate is e.
+A decision takes a probe-A clock and a probe-B clock, and its latch fires
+in the first half of the clock that follows. While both axes run, the axes
+alternate and that clock is already the other axis's probe-A clock, so a
+decision starts every 2 clocks. The table gives the outputs in each clock
+of a decision on one axis, whose estimate is e.
 
 .. list-table:: One decision, clock by clock
    :header-rows: 1
-   :widths: 14 20 16 50
+   :widths: 14 20 22 44
 
    * - clock
      - code on the axis
@@ -371,22 +371,33 @@ one axis, whose estimate is e.
      - action
    * - probe A
      - e - 7
-     - samp_a
-     - hold capacitor A tracks the detector output
+     - samp_a, second half
+     - the detector output settles on the new code in the first half, and
+       hold capacitor A tracks it in the second
    * - probe B
      - e + 7
-     - samp_b, az
+     - samp_b; az, first half
      - hold capacitor B tracks, and the pre-amplifier stores its offset
-   * - decide
-     - e (next axis at its e - 7)
-     - latch, second half
-     - the latch fires on the falling edge, and the rising edge that ends
+       with both inputs on hold A
+   * - next
+     - the other axis's e - 7, or unchanged
+     - latch, first half
+     - the latch fires on the rising edge, and the rising edge that ends
        the clock takes ``cmp`` and moves e
 
-A high ``cmp`` means that the carrier at e - 7 was the larger, so e moves
-up by the axis's step, and a low ``cmp`` moves it down. Probe A of each
-decision settles for two clocks, the decide clock of the previous decision
-and its own.
+``samp_a`` rises only at the falling edge, after the latch has fallen,
+because hold A drives the pre-amplifier's first gate until the latch
+falls. A probe A that tracked from the rising edge would overwrite the
+held sample before the decision. A high ``cmp`` means that the carrier at
+e - 7 was the larger, so e moves up by the axis's step, and a low ``cmp``
+moves it down.
+
+A decision is taken at the edge into the other axis's probe-B clock. Its
+axis keeps showing its old estimate until its own next probe, so that both
+probes of the other axis's pair see the same code on this axis. Once one
+axis has stopped, the next probe depends on the decision being latched, so
+the clock after probe B carries the latch alone with the codes unchanged,
+and a decision takes 3 clocks.
 
 6.3 Step, clamp and end
 -----------------------
@@ -396,48 +407,22 @@ reversal of that axis's direction down to 1 LSB (8, 4, 2, 1). The first
 move of an axis is never a reversal. The estimate is clamped to -24 to +24,
 so the probes at e - 7 and e + 7 never leave the DAC's range of -31 to
 +31, and a move that the clamp blocks counts as a reversal. An axis stops
-after two reversals made while its step is already 1 LSB. ``cal_done`` rises when
-both axes have stopped, and the codes then stay at the final estimates
-with ``det_en`` low.
+at its first reversal made while its step is already 1 LSB. The optimum
+then lies between the estimate and the code that the decision points to,
+and the axis stops on whichever of the two is nearer zero, so that an
+optimum inside the clamp does not end as a code at the clamp.
+``cal_done`` rises when both axes have stopped, and the codes then stay at
+the final estimates with ``det_en`` low.
 
-The n-th decision is taken 8 + 3n clocks after the first clock edge that
-follows the reset's release. After 60 decisions (188 clocks) ``cal_done``
-rises whatever the state of the search. ``cal_fail`` is set together with
+With 8 clocks of wait, n decisions and k clocks that carry a latch alone,
+``cal_done`` rises 8 + 2n + k clocks after the first clock edge that
+follows the reset's release. After 60 decisions ``cal_done`` rises
+whatever the state of the search. ``cal_fail`` is set together with
 ``cal_done`` when the cap was reached or when either estimate ends at -24
 or +24, since a code at the clamp may not have reached the minimum.
 
-The table gives the calibration time of the whole circuit and of the
-envelope model.
-
-.. list-table:: Calibration time
-   :header-rows: 1
-   :widths: 30 30 8 8 8 16
-
-   * - run
-     - conditions
-     - min
-     - typ
-     - max
-     - view and run
-   * - whole circuit, clocks from reset release to ``cal_done``
-     - baseband offsets +7.3 mV (I) and -22 mV (Q), four corners,
-       ``cal_fail`` 0 in each
-     - 56
-     - 59
-     - 59
-     - extracted, CI run of revision d452bda
-   * - envelope model with the logic, clocks to ``cal_done``
-     - 40 mismatch instances a corner
-     - 47
-     - 56
-     - 62
-     - model, CI run of revision d452bda
-
-The specification allows at most 512 clocks. The whole-circuit runs of the
-CI run of revision d452bda returned the codes below, beside the carrier's
-zero found from fixed-code runs of each corner at idle on the extracted
-core (offset study recorded with revision 10bf87c,
-``make study-offset CORE=extracted``).
+The whole circuit's calibration time at each corner is given in section 5.1
+and the codes that it returned below, beside the carrier after trim.
 
 .. tables.py: codes
 .. tables.py: end
@@ -447,10 +432,8 @@ envelope model fitted at tt, sample 1, are shown below.
 
 .. figure:: cal_trajectory.png
 
-   Calibration trajectory (codes on the DAC inputs, probes at e - 7 and
-   e + 7 included), model with the logic at tt, sample 1 (run folder
-   ``model/tt_sample_1``), CI run of revision d452bda
-   (``doc/plots.py trajectory``).
+   Calibration trajectory, model with the logic at tt, sample 1 (run folder
+   ``model/tt_sample_1``), ``doc/plots.py trajectory``.
 
 6.4 Logic implementation
 ------------------------
@@ -462,51 +445,20 @@ slack. The table gives the flow's figures and those of the logic bench,
 which runs the RTL of ``gustiq_cal`` against the envelope model, both from
 the CI run of revision d452bda.
 
-.. list-table:: Logic implementation
-   :header-rows: 1
-   :widths: 40 30 30
+.. tables.py: logic
+.. tables.py: end
 
-   * - parameter
-     - value
-     - view and run
-   * - violations after detailed routing
-     - 0 (no DRC error, no antenna net)
-     - flow, CI run of revision d452bda
-   * - worst setup slack, slow and fast corner
-     - 0.127 ns and 10.54 ns
-     - flow, CI run of revision d452bda
-   * - worst hold slack, slow and fast corner
-     - 0.739 ns and 0.167 ns
-     - flow, CI run of revision d452bda
-   * - standard-cell area after routing
-     - 4673 um\ :sup:`2`, 50 % of a 9328 um\ :sup:`2` core
-     - flow, CI run of revision d452bda
-   * - cell area after synthesis
-     - 3417 um\ :sup:`2`, 43 % of it in flip-flops
-     - flow, CI run of revision d452bda
-   * - failed checks of the self-checking bench around the model
-     - 0 in 62 cases
-     - model with the logic, CI run of revision d452bda
-   * - most clocks to ``cal_done`` in the logic bench
-     - 188 at the decision cap, at most 68 in the other 61 cases
-     - model with the logic, CI run of revision d452bda
-   * - outputs still unknown after reset
-     - 0
-     - model with the logic, CI run of revision d452bda
-
-The worst setup path at the slow corner runs from ``cmp`` to
-``code_i[4]``. Because ``cmp`` settles only after ``latch`` rises at
-mid-clock, its input is budgeted 35 ns into the 50 ns clock. The
+The worst setup path at the slow corner runs from ``cmp`` through the
+next estimate to the probe codes. ``cmp`` is valid 10 ns after the rising
+edge that raises ``latch`` and is taken at the next rising edge. The
 standard-cell area counts tap cells, clock buffers and the resizer's
-buffers and leaves out the fill cells. The die is 10162 um\ :sup:`2`.
+buffers and leaves out the fill cells.
 
 The logic bench covers interior, leakage, clamp, offset, stuck-comparator,
 reset and cap cases. Two cases with a comparator offset of -1 LSB, five
-times the 0.2 LSB of the error budget, are listed as known misses and
-still miss in this run. With the minimum at I = 6, Q = -18 the search ends
-at Q = -16 (a residual of 2.24 LSB against 2.05), and with the minimum at
--24.9 on both axes it ends at -23 inside the clamp with ``cal_fail`` low.
-The bench does not count a listed miss as a failure.
+times the 0.2 LSB of the error budget (design review, section 2), are
+listed as known misses in ``tests/cases/logic_known_misses.txt`` with
+their reasons. The bench does not count a listed miss as a failure.
 
 7 Offsets before and after trim
 ===============================

@@ -51,4 +51,16 @@ XSd    ib_det en_b det_m vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1
 XSc    ib_cmp en_b cmp_m vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* ------------------------------------------------------------------------
+* Wire load estimates
+* ------------------------------------------------------------------------
+* 0.35 fF a um, as the drawn core's common-source buses extract (make
+* extract at revision bd188e3)
+
+* mirror gate line along the master and its nine outputs, about 200 um
+Cwiref  iref  vss   70f
+
+* enable line to the three series switches, about 60 um
+Cwen    en_b  vss   20f
+
 .ends bias

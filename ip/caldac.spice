@@ -217,4 +217,23 @@ XRNa4   r4    b4n   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 XRNb4   r4    sgnn  vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* ------------------------------------------------------------------------
+* Wire load estimates
+* ------------------------------------------------------------------------
+* 0.35 fF a um, as the drawn core's common-source buses extract (93 fF on
+* about 265 um of met2 and met3 between vss shields, make extract at
+* revision bd188e3)
+
+* Output buses along the ten steering switches, about 130 um each, drawn
+* side by side between shields. The estimate assumes no imbalance between
+* outl and outr. A difference on the common sources moves the carrier by
+* about 1 LSB a fF, and the core's own pairs extract within 0.1 fF (I) and
+* 1.5 fF (Q).
+Cwol    outl  vss   45f
+Cwor    outr  vss   45f
+
+* gate lines along the unit row, about 140 um each
+Cwib    ib    vss   50f
+Cwibc   ibc   vss   50f
+
 .ends caldac

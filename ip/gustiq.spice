@@ -43,4 +43,36 @@ Xamp   vdd vss ibamp rfp rfn ampp ampn rfamp
 Xdet   vdd vss ibdet ampp ampn samp_a samp_b hold_a hold_b detector
 Xcmp   vdd vss ibcmp hold_a hold_b az latch cmp comparator
 
+* ------------------------------------------------------------------------
+* Wire load estimates
+* ------------------------------------------------------------------------
+* 0.35 fF a um, as the drawn core's common-source buses extract (93 fF on
+* about 265 um of met2 and met3 between vss shields, make extract at
+* revision bd188e3)
+
+* DAC outputs to the core's common-source spines, about 40 um. Each
+* channel's two routes run side by side between shields, and the estimate
+* assumes them equal. About 1 fF of difference would move the carrier by
+* about 1 LSB, as the core's own wiring showed.
+Cwcsip csip   vss  14f
+Cwcsin csin   vss  14f
+Cwcsqp csqp   vss  14f
+Cwcsqn csqn   vss  14f
+
+* detector tap from the core's output spines to the rfamp, about 40 um a
+* side, which lowers the tank by about 0.3 %
+Cwtapp rfp    vss  14f
+Cwtapn rfn    vss  14f
+
+* bias lines from the bias block, about 100 um each
+Cwbgi  ibgmi  vss  35f
+Cwbgq  ibgmq  vss  35f
+Cwbdi  ibdaci vss  35f
+Cwbdq  ibdacq vss  35f
+Cwbci  ibcasi vss  35f
+Cwbcq  ibcasq vss  35f
+Cwba   ibamp  vss  35f
+Cwbd   ibdet  vss  35f
+Cwbc   ibcmp  vss  35f
+
 .ends gustiq

@@ -7,7 +7,8 @@ CORNER  ?= tt
 BENCH   ?= tx
 PYTHON  ?= python3
 
-.PHONY: all setup main test test-python bench signoff ci study-offset study-headroom study-sign study-reltol crossed
+.PHONY: all setup main test test-python bench signoff ci study-offset study-headroom study-sign study-reltol
+.PHONY: study-cm-drain study-detector-noise study-detector-settle crossed
 
 all: rtl
 
@@ -79,9 +80,9 @@ crossed: rtl extract
 # Studies, recorded in doc/ and not part of sign-off
 # ------------------------------------------------------------------------
 # Each study runs its deck at one corner in $(STUDY_ROOT)/NAME_CORNER, on
-# the schematic or, with CORE=extracted, on the merged extraction of the
-# mixer core, e.g. make study-offset CORNER=ss_cold CORE=extracted.
-CORE       ?= schematic
+# the merged extraction of the mixer core or, with CORE=schematic, on its
+# schematic, e.g. make study-offset CORNER=ss_cold.
+CORE       ?= extracted
 STUDY_ROOT ?= build/study
 STUDY_DIR   = $(STUDY_ROOT)/$(1)_$(CORNER)
 define study_deck
@@ -114,3 +115,24 @@ study-reltol:
 study-sign:
 	$(call study_deck,sign,study_sign.sp)
 	$(PYTHON) benches/sign_flip.py $(call STUDY_DIR,sign) | tee $(call STUDY_DIR,sign)/figures.txt
+
+# quads' common-mode drain current at 8 and 16 GHz, which the detector
+# bench injects
+study-cm-drain:
+	$(call study_deck,cm_drain,cm_drain.sp)
+	$(PYTHON) benches/cm_drain.py $(call STUDY_DIR,cm_drain)/cm_out.txt | tee $(call STUDY_DIR,cm_drain)/figures.txt
+
+# baseband noise on the held difference: the path, the detector alone
+# and the comparator
+study-detector-noise:
+	$(call study_deck,detector_noise,detector_noise.sp)
+	grep -E '^[a-z_]+ = -?[0-9]' $(call STUDY_DIR,detector_noise)/ngspice.log > $(call STUDY_DIR,detector_noise)/figures.txt
+	grep -q '^cmp_uv = ' $(call STUDY_DIR,detector_noise)/figures.txt
+	cat $(call STUDY_DIR,detector_noise)/figures.txt
+
+# hold A settling within its 25 ns window
+study-detector-settle:
+	$(call study_deck,detector_settle,detector_settle.sp)
+	grep -E '^[a-z_]+ = -?[0-9]' $(call STUDY_DIR,detector_settle)/ngspice.log > $(call STUDY_DIR,detector_settle)/figures.txt
+	grep -q '^settled_pct = ' $(call STUDY_DIR,detector_settle)/figures.txt
+	cat $(call STUDY_DIR,detector_settle)/figures.txt

@@ -20,22 +20,19 @@ XMps   sw   off  vdd  vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1
 XMoff  gb   off  vss  vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Gate bias of both pairs, about 45 uA at tt, set by vdd - Vcg across
+* Gate bias of both pairs, about 47 uA at tt, set by vdd - Vcg across
 * poly of the load's kind, so that the load drop no longer follows the
-* resistor corner. Each pair device is 3.5 times as wide as one diode and
-* carries about 60 uA at its lower drain voltage. The diode's threshold
-* mismatch against the pairs set most of the spread in the detector's
-* gain, so it is two separate 4 um devices that average their draws, each
-* in the bin and at the current density of the single diode before.
-XRm    sw   cg   vss  sky130_fd_pr__res_high_po_1p41 l=76.5
-XMb    gb   gb   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMb2   gb   gb   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
+* resistor corner. Each pair device is twice as wide as the diode and
+* carries about 61 uA at its lower drain voltage. The diode lies in the
+* pairs' width bin (7 um and up at L = 0.15), so that the mirror does not
+* straddle two model bins, and the resistor is set for the quiet level of
+* det of the diodes in the 4 um bin at ss_cold and ff_hot.
+XRm    sw   cg   vss  sky130_fd_pr__res_high_po_1p41 l=70
+XMb    gb   gb   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 nf=1
++ ad=2.03 as=2.03 pd=14.58 ps=14.58
 XCb    gb   vss  sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 
-* cascode gate 0.27 to 0.41 V above the pair gates, at twice the current
-* of the single diode
+* cascode gate 0.28 to 0.43 V above the pair gates
 XRc    cg   gb   vss  sky130_fd_pr__res_high_po_1p41 l=31.94
 XCc    cg   vss  sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 
@@ -67,15 +64,17 @@ XFg    fr   frb  vdd  vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
 XFh    fr   frb  vss  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* minimum switches, for little charge on the gates
-XBp    gp   fr   gb   vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42
-XBn    gn   fr   gb   vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42
-XBdp   gdp  fr   gb   vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42
-XBdn   gdn  fr   gb   vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42
+* The refresh has only the first half of a probe-A clock. Switches of
+* 1.5 um bring the gates back to gb within it at ss_cold, and the charge
+* they leave is frozen on the gates for both samples alike.
+XBp    gp   fr   gb   vss  sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1
++ ad=0.435 as=0.435 pd=3.58 ps=3.58
+XBn    gn   fr   gb   vss  sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1
++ ad=0.435 as=0.435 pd=3.58 ps=3.58
+XBdp   gdp  fr   gb   vss  sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1
++ ad=0.435 as=0.435 pd=3.58 ps=3.58
+XBdn   gdn  fr   gb   vss  sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1
++ ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * ------------------------------------------------------------------------
 * Square-law pair
@@ -141,32 +140,37 @@ XIbp2  sba  sbb  vdd  vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
 XIbn2  sba  sbb  vss  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* transmission gates; the PMOS wells sit on det, so that no body effect
-* opens a gap between the two halves at 1.62 V and -30 C
-XSap   hold_a sab det  det  sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1
-+ ad=0.435 as=0.435 pd=3.58 ps=3.58
-XSan   hold_a saa det  vss  sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1
-+ ad=0.435 as=0.435 pd=3.58 ps=3.58
-XSbp   hold_b sbb det  det  sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1
-+ ad=0.435 as=0.435 pd=3.58 ps=3.58
-XSbn   hold_b sba det  vss  sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1
-+ ad=0.435 as=0.435 pd=3.58 ps=3.58
+* Transmission gates; the PMOS wells sit on det, so that no body effect
+* opens a gap between the two halves at 1.62 V and -30 C. Sample A has
+* only the second half of its clock, so the gates are 4.5 um and the hold
+* capacitors 0.25 pF: at ss_cold hold A takes 98.1 % of a step from -45
+* to -51 dBm within its 25 ns, against 88.1 % with the earlier 1.5 um
+* gates, 0.5 pF and 0.42 um refresh switches (make study-detector-settle,
+* schematic, no mismatch).
+XSap   hold_a sab det  det  sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 nf=1
++ ad=1.305 as=1.305 pd=9.58 ps=9.58
+XSan   hold_a saa det  vss  sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 nf=1
++ ad=1.305 as=1.305 pd=9.58 ps=9.58
+XSbp   hold_b sbb det  det  sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 nf=1
++ ad=1.305 as=1.305 pd=9.58 ps=9.58
+XSbn   hold_b sba det  vss  sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 nf=1
++ ad=1.305 as=1.305 pd=9.58 ps=9.58
 
 * half-size shorted dummies take back the channel charge that each gate
 * leaves on its hold capacitor
-XDap   hold_a saa hold_a det sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 nf=1
-+ ad=0.218 as=0.218 pd=2.08 ps=2.08
-XDan   hold_a sab hold_a vss sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 nf=1
-+ ad=0.218 as=0.218 pd=2.08 ps=2.08
-XDbp   hold_b sba hold_b det sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 nf=1
-+ ad=0.218 as=0.218 pd=2.08 ps=2.08
-XDbn   hold_b sbb hold_b vss sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 nf=1
-+ ad=0.218 as=0.218 pd=2.08 ps=2.08
+XDap   hold_a saa hold_a det sky130_fd_pr__pfet_01v8 w=2.25 l=0.15 nf=1
++ ad=0.653 as=0.653 pd=5.08 ps=5.08
+XDan   hold_a sab hold_a vss sky130_fd_pr__nfet_01v8_lvt w=2.25 l=0.15 nf=1
++ ad=0.653 as=0.653 pd=5.08 ps=5.08
+XDbp   hold_b sba hold_b det sky130_fd_pr__pfet_01v8 w=2.25 l=0.15 nf=1
++ ad=0.653 as=0.653 pd=5.08 ps=5.08
+XDbn   hold_b sbb hold_b vss sky130_fd_pr__nfet_01v8_lvt w=2.25 l=0.15 nf=1
++ ad=0.653 as=0.653 pd=5.08 ps=5.08
 
 * Both hold capacitors return to the dummy output, so that a supply or
 * temperature drift between the two samples is common to both.
-XCha   hold_a dum sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-XChb   hold_b dum sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+XCha   hold_a dum sky130_fd_pr__cap_mim_m3_1 w=11.07 l=11.07
+XChb   hold_b dum sky130_fd_pr__cap_mim_m3_1 w=11.07 l=11.07
 
 * ------------------------------------------------------------------------
 * Wire load estimates

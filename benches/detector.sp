@@ -340,7 +340,7 @@ set zh = "$&zhold"
 
 * network and amplifier at 2 GHz
 save rfp rfn ap an
-ac lin 401 1.5e9 2.5e9
+ac lin 101 1.5e9 2.5e9
 let zd  = v(rfp)-v(rfn)
 let zm  = mag(zd)
 let zph = ph(-zd)

@@ -70,3 +70,46 @@ margins, gave 9.168 / 4.002, 7.078 / 4.862 and 29.76 / 5.521 mV against
 9.058 / 4.216, 7.372 / 5.250 and 29.56 / 5.955 mV at 20 ps, with every
 decision the same, in 56 to 74 s. The bench now takes 30 ps: the held
 differences move by 0.11 to 0.43 mV, against a least margin near 4 mV.
+
+## Later: two-clock decisions
+
+The detector row runs 64 times in CI and cost about 92 CPU seconds a run
+on the project's record machine, so the bench was to become cheaper with
+the two-clock timing. Each cut was checked against the bench without it
+on the same fixed-seed samples (seeds 10001 to 10004) at tt and ff_hot,
+on the schematic blocks. The noise steps are timed from the first
+decision, so that both runs of a pair see the same noise there. The
+machine was shared, so CPU seconds are compared only between runs made at
+the same time.
+
+| run | CPU s a run |
+|---|---|
+| bench of the three-clock timing, revision bd188e3, seed 10001, tt and ff_hot | 168, 171 |
+| two-clock timing, eight clocks of wait, 401 AC points, four seeds at tt and at ff_hot | 140, 141 |
+| the same with six clocks of wait and 101 AC points, seed 10001, tt and ff_hot | 124, 132 |
+
+The two-clock bench simulates 650 ns against 701, and its own-noise steps
+share the time grid of the carrier noise, so as not to add breakpoints.
+It also runs two noise analyses of 101 points, which cost little.
+
+Six clocks of wait were rejected. With seed 10001 the held differences
+moved from 46.1 and 33.7 mV to 83.6 and 28.1 mV at tt, and from 13.3 and
+9.6 mV to 29.0 and 7.2 mV at ff_hot, because hold A and the path are
+still settling from power-up at 300 ns.
+
+101 AC points in place of 401 were kept. The transient uses only |Z| at
+2 GHz from that run, which came out the same to seven digits with both
+(84.94204 ohm at tt, 84.46185 ohm at ff_hot, seed 10001), and the tank
+frequency moved by 2 kHz.
+
+A maximum step of 45 ps in place of 30 ps cut the transient's steps by
+only 4 % at ff_hot (30397 against 31743, seed 10001), with held
+differences of 13.88 and 9.62 mV against 13.29 and 9.57 mV, so the bench
+keeps 30 ps. The steps are set by the carrier and the quads' common mode,
+not by the step limit.
+
+The bench thus costs about 0.83 of the three-clock bench's CPU (140
+against 168 to 171 s in the runs made side by side), short of the 0.6
+that was aimed at. The wait before the first decision is the one large
+cut left, and it needs hold A and the path to start from their settled
+levels first.

@@ -7,7 +7,9 @@ larger held far less than the one with sample A the larger. At ss_hot
 with seed 10002 the two held differences were 30.17 mV (A larger) and
 0.08 mV (B larger). Over four seeds the bench gave a smallest margin of
 0.08 mV at ss_hot, 2.41 mV at ff_hot, 13.8 mV at tt and 22.9 mV at
-ss_cold, always with B the larger.
+ss_cold, always with B the larger. Four more seeds at ss_hot (20001 to
+20004) gave 3.9 to 5.7 mV with B the larger against 29 to 34 mV with A
+the larger.
 
 ## How it was found
 

@@ -48,12 +48,19 @@ points, the others 101, which give the same impedance at 2 GHz.
 | ss_hot | 0.441 to 0.612 V | 60.1 mV | 99.0 mV |
 | ff_hot | 0.432 to 0.574 V | 505.2 mV | -21.6 mV |
 
+Sixteen samples at tt (the sign-off's default seeds) gave a quiet level
+of 0.470 to 0.898 V, a smallest pre-amplifier margin of 17.4 mV and a
+smallest cascode margin of 40.1 mV. Seeds 20001 to 20004 gave a
+smallest pre-amplifier margin of -4.8 mV and cascode margin of 131.2 mV
+at ss_hot, and 436.1 and 4.4 mV at ff_hot.
+
 ## Still open
 
-The target for each is 50 mV. The quiet level spreads by about 0.2 V
-over four samples at one corner, mostly from the diode's threshold
-mismatch against the pairs, which the pair's gain multiplies. At ff_hot
-that left one sample's cascode 22 mV into triode. The pre-amplifier's margin is negative at
+The target for each is 50 mV. The quiet level spreads by 0.43 V over
+sixteen samples at tt, since the pair's gain multiplies any threshold
+difference between the diode and the pairs; which devices set the spread
+was not examined. At ff_hot it left one sample's cascode 22 mV into
+triode. The pre-amplifier's margin is negative at
 ss_cold: its tail needs about 0.29 V and its input devices about 0.77 V
 there, which puts the ceiling near 0.57 V against a quiet level near
 0.86 V. The decisions still come out right, with the tail in triode at

@@ -241,7 +241,8 @@ option noinit
 *
 * The own noise of the square-law stage and of the comparator (uV rms on
 * the held difference, an estimate) comes from benches/detector_noise.sp,
-* make study-detector-noise at each corner without mismatch:
+* make study-detector-noise at each corner at revision 343a7f6, schematic
+* blocks without mismatch:
 *
 *   corner     detector   comparator
 *   tt         556        328

@@ -145,11 +145,10 @@ XIbn2  sba  sbb  vss  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1
 * only the second half of its clock, so the gates are 4.5 um and the hold
 * capacitors 0.35 pF: at ss_cold hold A takes 95.0 % of a step from -45
 * to -51 dBm within its 25 ns, against 88.1 % with the earlier 1.5 um
-* gates, 0.5 pF and 0.42 um refresh switches (make study-detector-settle,
-* schematic, no mismatch). 0.25 pF gave 98.1 %, but the offset that the
-* compare window's select edges leave on hold A while hold B still tracks
-* grows as the capacitance falls: it took 1.1 mV from the worst of four
-* ff_hot samples of the detector bench.
+* gates, 0.5 pF and 0.42 um refresh switches (make study-detector-settle
+* at revision 343a7f6, schematic, no mismatch). 0.25 pF gave 98.1 %, but
+* the offset toward sample A that the detector bench shows grew as the
+* capacitance fell, and took 1.1 mV from the worst of four ff_hot samples.
 XSap   hold_a sab det  det  sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 nf=1
 + ad=1.305 as=1.305 pd=9.58 ps=9.58
 XSan   hold_a saa det  vss  sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 nf=1

@@ -42,14 +42,14 @@ Sampling gates of 4.5 um with 2.25 um dummies, hold capacitors of
 0.35 pF and refresh switches of 1.5 um. The kT/C noise of a hold rises
 to about 0.1 mV rms, small beside the noise table of the detector bench.
 
-The hold capacitors stop at 0.35 pF because of an offset that grows as
-they shrink. On the detector bench's ff_hot sample with the least margin
-(seed 10002), half the difference between the two decisions' held
-differences, which is the offset, times the hold capacitance stayed at
-1.3 to 1.4 fC, as a fixed charge on one hold would. The likely source is
-the compare window's select switches: auto-zero now ends in the middle of
-sample B, so they change over while hold B still tracks det, which
-carries hold B's share of their charge away and leaves hold A's.
+The hold capacitors stop at 0.35 pF because the offset toward sample A,
+described in the note "Held difference favours sample A with two-clock
+timing", grew as they shrank. On the detector bench's ff_hot sample with
+the least margin (seed 10002), half the difference between the two
+decisions' held differences, which is that offset, times the hold
+capacitance stayed at 1.3 to 1.4 fC, as a fixed charge on one hold would.
+The compare window's select switches, which now change over while hold B
+still tracks, are one candidate.
 
 | holds | held A over B, B over A (mV) |
 |---|---|

@@ -32,8 +32,8 @@ XLdet  ibdet  ibdet  0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58
 * kickback meets the impedance that it meets on the detector
 Rcina  level_a cin_a 20k
 Rcinb  level_b cin_b 20k
-XChka  cin_a 0 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-XChkb  cin_b 0 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+XChka  cin_a 0 sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1
+XChkb  cin_b 0 sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1
 
 * ------------------------------------------------------------------------
 * Logic inputs through their drive resistance

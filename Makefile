@@ -87,16 +87,16 @@ STUDY_ROOT ?= build/study
 STUDY_DIR   = $(STUDY_ROOT)/$(1)_$(CORNER)
 define study_deck
 	mkdir -p $(call STUDY_DIR,$(1))
-	benches/study_header.sh $(CORNER) $(CORE) > $(call STUDY_DIR,$(1))/header.spice
+	studies/study_header.sh $(CORNER) $(CORE) > $(call STUDY_DIR,$(1))/header.spice
 	printf 'set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n' > $(call STUDY_DIR,$(1))/.spiceinit
-	cp benches/$(2) $(call STUDY_DIR,$(1))/
+	cp studies/$(2) $(call STUDY_DIR,$(1))/
 	cd $(call STUDY_DIR,$(1)) && ngspice -b $(2) > ngspice.log 2>&1
 endef
 
 # idle to full-scale change of the carrier of the top bench's offsets
 study-offset:
 	$(call study_deck,offset,offset_gain.sp)
-	$(PYTHON) benches/offset_gain.py $(call STUDY_DIR,offset) | tee $(call STUDY_DIR,offset)/figures.txt
+	$(PYTHON) studies/offset_gain.py $(call STUDY_DIR,offset) | tee $(call STUDY_DIR,offset)/figures.txt
 
 # plateau voltage, tail current and tail margin over a full-scale cycle
 study-headroom:
@@ -114,13 +114,13 @@ study-reltol:
 # carrier of code +0 against -0 on each axis
 study-sign:
 	$(call study_deck,sign,study_sign.sp)
-	$(PYTHON) benches/sign_flip.py $(call STUDY_DIR,sign) | tee $(call STUDY_DIR,sign)/figures.txt
+	$(PYTHON) studies/sign_flip.py $(call STUDY_DIR,sign) | tee $(call STUDY_DIR,sign)/figures.txt
 
 # quads' common-mode drain current at 8 and 16 GHz, which the detector
 # bench injects
 study-cm-drain:
 	$(call study_deck,cm_drain,cm_drain.sp)
-	$(PYTHON) benches/cm_drain.py $(call STUDY_DIR,cm_drain)/cm_out.txt | tee $(call STUDY_DIR,cm_drain)/figures.txt
+	$(PYTHON) studies/cm_drain.py $(call STUDY_DIR,cm_drain)/cm_out.txt | tee $(call STUDY_DIR,cm_drain)/figures.txt
 
 # baseband noise on the held difference: the path, the detector alone
 # and the comparator

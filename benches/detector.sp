@@ -223,7 +223,7 @@ option noinit
 * ------------------------------------------------------------------------
 
 * The quads' common-mode drain current (peak mA, degrees) comes from
-* benches/cm_drain.sp, the whole circuit with the LO switching, baseband
+* studies/cm_drain.sp, the whole circuit with the LO switching, baseband
 * idle at the top bench's offsets and codes fixed at I -4, Q +16, run at
 * each corner with the sign-off's corner models on the merged extraction
 * of the mixer core (make study-cm-drain at revision a8812da, with the
@@ -240,7 +240,7 @@ option noinit
 * 0.71 to 0.84 mA at 16 GHz, with phases 13 to 27 degrees away from these.
 *
 * The own noise of the square-law stage and of the comparator (uV rms on
-* the held difference, an estimate) comes from benches/detector_noise.sp,
+* the held difference, an estimate) comes from studies/detector_noise.sp,
 * make study-detector-noise at each corner at revision 343a7f6, schematic
 * blocks without mismatch:
 *
@@ -251,7 +251,7 @@ option noinit
 *   ff_hot     627        363
 *
 * The modulator's own output noise at 2 GHz (pA/sqrt(Hz), differential,
-* referred to the tap) comes from benches/detector_mixnoise.sp, the
+* referred to the tap) comes from studies/detector_mixnoise.sp, the
 * mixcore at idle with its LO held at the rails, against the same network:
 * tt 18.5, ss_cold 17.0, ss_hot 19.0, ff_hot 19.8.
 * It is a fixed figure because the mixcore in this deck's noise run would

@@ -342,7 +342,7 @@ project's working tree, one run a corner unless samples are given.
        noise, about 3 dB.
      - minor
      - The injected noise adds the mixcore's output noise at idle with the
-       LO held, a fixed figure a corner from ``benches/detector_mixnoise.sp``
+       LO held, a fixed figure a corner from ``studies/detector_mixnoise.sp``
        (18.5, 17.0, 19.0 and 19.8 pA per root hertz at tt, ss_cold, ss_hot
        and ff_hot). It is an estimate from ``.noise``.
      - ``detector`` noise.

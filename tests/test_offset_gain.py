@@ -9,7 +9,7 @@ import sys
 import numpy as np
 import pytest
 
-sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "studies"))
 import offset_gain  # noqa: E402
 
 PER_LSB = 0.2e-3 * np.exp(0.7j)

@@ -2,7 +2,7 @@
 * ------------------------------------------------------------------------
 * detector_settle.sp   hold A within its 25 ns window after a step
 * ------------------------------------------------------------------------
-* Run beside a header from benches/study_header.sh CORNER. Probe-A and
+* Run beside a header from studies/study_header.sh CORNER. Probe-A and
 * probe-B clocks alternate from 300 ns with the logic's timing, two pairs
 * at -45 dBm and then two at -51 dBm. Hold A's charge (its voltage
 * against the dummy output) at the end of the first -51 dBm window, after

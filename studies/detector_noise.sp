@@ -2,7 +2,7 @@
 * ------------------------------------------------------------------------
 * detector_noise.sp   baseband noise on the held difference
 * ------------------------------------------------------------------------
-* Run beside a header from benches/study_header.sh CORNER. Each figure is
+* Run beside a header from studies/study_header.sh CORNER. Each figure is
 * an estimate from .noise at the operating point of the sampling state,
 * weighted by 4 sin^2(pi f dt) for two samples dt apart: 50 ns from
 * sample A to sample B, 25 ns from the end of auto-zero to the latch.

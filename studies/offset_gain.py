@@ -7,7 +7,8 @@ import argparse
 import os
 import sys
 
-import spectrum
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
+import spectrum  # noqa: E402
 
 STEP_LSB = 4
 

@@ -2,7 +2,7 @@
 * ------------------------------------------------------------------------
 * detector_mixnoise.sp   mixcore noise at the tap, idle, LO held
 * ------------------------------------------------------------------------
-* Run beside a header from benches/study_header.sh CORNER. The tap noise is
+* Run beside a header from studies/study_header.sh CORNER. The tap noise is
 * referred to a differential current at 2 GHz, once with the mixcore on
 * the network and once with the bench's 100 fF drain estimate in its
 * place; their difference in power is the modulator's own part.

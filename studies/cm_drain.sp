@@ -3,9 +3,9 @@
 * cm_drain.sp   quads' common-mode current at 8 and 16 GHz, fixed codes
 * ------------------------------------------------------------------------
 * Run in a folder of its own, beside a header and a one-thread .spiceinit:
-*   benches/study_header.sh ss_cold > header.spice
+*   studies/study_header.sh ss_cold > header.spice
 *   ngspice -b cm_drain.sp
-* then python3 benches/cm_drain.py cm_out.txt for the Fourier components.
+* then python3 studies/cm_drain.py cm_out.txt for the Fourier components.
 
 .include header.spice
 

@@ -2,7 +2,7 @@
 * ------------------------------------------------------------------------
 * detector_rfamp.sp   rfamp in the output network, AC and operating point
 * ------------------------------------------------------------------------
-* Run beside a header from benches/study_header.sh CORNER.
+* Run beside a header from studies/study_header.sh CORNER.
 
 .include header.spice
 

@@ -2,7 +2,7 @@
 * ------------------------------------------------------------------------
 * cm_decision.sp   one Q decision of the whole circuit near its optimum
 * ------------------------------------------------------------------------
-* Run beside a header from benches/study_header.sh CORNER. The I code stays
+* Run beside a header from studies/study_header.sh CORNER. The I code stays
 * at -4; the Q code is qest - 7 while sample A is taken and qest + 7 while
 * sample B is, with the logic's timing after a wait shortened to 200 ns.
 

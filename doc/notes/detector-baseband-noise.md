@@ -11,7 +11,7 @@ float.
 
 ## How it was found
 
-`make study-detector-noise CORNER=...` (benches/detector_noise.sp,
+`make study-detector-noise CORNER=...` (studies/detector_noise.sp,
 schematic blocks, no mismatch). Each figure is an estimate from `.noise`
 at the operating point of the sampling state, the rms on the held
 difference with each frequency weighted by 4 sin^2(pi f dt): dt = 50 ns

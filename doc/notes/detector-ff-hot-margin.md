@@ -29,7 +29,7 @@ resistor of the load's kind, so that its current is (vdd - Vcg) over that
 resistor and the load drop no longer follows the resistor corner. With a
 35.5 um load the quiet level of det was 0.79 V at tt, 0.86 V at ss_cold,
 0.75 V at ss_hot and 0.59 V at ff_hot (operating points of
-`benches/detector_rfamp.sp`), and the bench without mismatch held 8.2 mV
+`studies/detector_rfamp.sp`), and the bench without mismatch held 8.2 mV
 in the worse decision at ff_hot (common mode from 300 ns). Its 16 samples
 at ff_hot kept 2.81 mV in the worst (sample 3, 2.98 mV in its other
 decision).
@@ -63,7 +63,7 @@ raised the smallest margin at ff_hot to 3.37 mV but moved the operating
 point: the wider diode falls in another width bin, the pairs carried 50 uA
 against 60 uA at tt, and the quiet level of det rose to 1.04 V at ss_cold,
 above the comparator's input ceiling of about 0.87 V there (operating
-points of `benches/detector_rfamp.sp`).
+points of `studies/detector_rfamp.sp`).
 
 The diode is now two separate 4/0.15 devices in parallel, each at the
 current density of the single diode before, so their two mismatch draws

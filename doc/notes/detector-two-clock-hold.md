@@ -10,7 +10,7 @@ the previous probe's level was still held when the latch compared it.
 
 ## How it was found
 
-`make study-detector-settle CORNER=ss_cold` (benches/detector_settle.sp,
+`make study-detector-settle CORNER=ss_cold` (studies/detector_settle.sp,
 schematic blocks, no mismatch, no common mode or injected noise). Probe-A
 and probe-B clocks alternate with the logic's timing, two pairs at
 -45 dBm and two at -51 dBm. Hold A's charge (its voltage against the

@@ -10,7 +10,7 @@ either side). Both gave the same sign, with held differences of -203 and
 
 ## How it was found
 
-`benches/cm_decision.sp` beside a header from `benches/study_header.sh
+`studies/cm_decision.sp` beside a header from `studies/study_header.sh
 ss_cold` (schematic, sign-off corner models), one run per estimate, with
 the rfamp gate bias resistor at 110 um and the detector load at 35.5 um.
 The tap carried 1.44 and 0.70 mV rms in samples A and B at 13, and 0.57

@@ -9,7 +9,7 @@ while det_en was low.
 
 ## How it was found
 
-Operating points of `benches/detector_rfamp.sp` with the bias block's
+Operating points of `studies/detector_rfamp.sp` with the bias block's
 det_en tied low (schematic, sign-off corner models). The tail master node
 sat at 0.46 V at tt.
 

@@ -11,9 +11,9 @@ at ff_hot (30.8 dB at tt). With the tail master then set by a resistor
 
 ## How it was found
 
-AC and operating-point runs of `benches/detector_rfamp.sp` (the rfamp in
+AC and operating-point runs of `studies/detector_rfamp.sp` (the rfamp in
 the top level's output network, schematic, sign-off corner models through
-`benches/study_header.sh`) at the four corners. At ff_hot the pair gates sat
+`studies/study_header.sh`) at the four corners. At ff_hot the pair gates sat
 at 1.65 V and the drains at 1.18 V, so the pairs ran 0.47 V of gate above
 drain and left saturation.
 

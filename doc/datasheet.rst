@@ -25,18 +25,21 @@ the smaller carrier. Because the two probes lie 7 LSB either side of the
 estimate, every decision is taken near -50 dBm at the output and never at
 the minimum itself.
 
-The figures in the list of features come from the CI run of revision
-d452bda, with the mixer core extracted:
+The features are listed below. Their measured figures are in section 5,
+with the mixer core extracted:
 
-* wanted sideband of -16.9 dBm into 100 ohm differential at full scale (tt)
-* carrier 47.1 dB or more below the sideband after trim in every
-  whole-circuit run, 33.6 dB or more before trim
+* wanted sideband above -22 dBm into 100 ohm differential at full scale at
+  every corner
+* carrier at least 40 dB below the sideband after trim in the
+  whole-circuit run at every corner and in 40 mismatch instances of the
+  model at each corner
 * 5-bit sign-and-magnitude trim DAC per axis with a nominal LSB of 3.6 uA
   and a usable range of -24 to +24
-* trim done within 59 clocks of 20 MHz in every whole-circuit run, capped
-  at 60 decisions (188 clocks)
+* trim in two clocks of 20 MHz a decision while both axes run, capped at
+  60 decisions
 * detector path disabled once calibration is done
-* one 20 uA reference current and 8.83 mA from 1.8 V with every block on
+* one 20 uA reference current and at most 14 mA from 1.8 V with every
+  block on
 
 2 Block diagram
 ===============
@@ -59,12 +62,12 @@ that drives the codes and the detector path's sequencing.
 The mixer core is drawn by ``layout/mixcore.py`` with the input pairs,
 tails and switches of both channels in interleaved common-centroid arrays.
 The picture below is made by ``doc/plots.py layout`` from the GDS that the
-layout script drew in the CI run of revision d452bda.
+layout script drew in the CI run of revision 301d799.
 
 .. figure:: mixcore_layout.png
    :width: 40%
 
-   Drawn mixer core ``mixcore``, GDS of the CI run of revision d452bda
+   Drawn mixer core ``mixcore``, GDS of the CI run of revision 301d799
    (``build/layout/mixcore.gds``).
 
 3 Pins
@@ -260,25 +263,25 @@ schematic alone, and ``model`` is the envelope model with the logic.
 
 The transmit path figures below come from the tx bench (full-scale
 single-sideband tone at 10 MHz, codes zero, one baseband period after
-20 ns, maximum step 10 ps) and the whole-circuit bench, both in the CI run
-of revision d452bda. The whole-circuit bench transmits one baseband period
+20 ns, maximum step 10 ps), the whole-circuit bench and the model and
+agreement benches, all in the CI run of revision 301d799. The
+whole-circuit bench calibrates from reset, transmits one baseband period
 after 100 ns of settling and measures over it, and it runs its transient
 at trtol 7 with a maximum step of 10 ps.
 
 .. tables.py: transmit
 .. tables.py: end
 
-Suppression, carrier and the two products are stated in dB below the wanted
-sideband. The agreement bench fits the envelope model at each corner and
-compares it with the whole circuit on the extracted core. Its largest
-error was 0.611 dB at tt, 0.286 dB at ss_cold, 0.440 dB at ss_hot and
-0.307 dB at ff_hot, over 45 to 47 I codes. The figure below shows the tx
-run at tt of the CI run of revision d452bda.
+Suppression and carrier are stated in dB below the wanted sideband. The
+agreement bench fits the envelope model at each corner and steps the
+compiled model and the whole circuit on the extracted core through the
+same I codes at the returned Q code. The figure below shows the tx run at
+tt.
 
 .. figure:: tx_spectrum.png
 
    Output spectrum of the tx run at tt (run folder ``tx/tt``), extracted
-   core, CI run of revision d452bda (``doc/plots.py spectrum``), over the
+   core, CI run of revision 301d799 (``doc/plots.py spectrum``), over the
    one baseband period that the run records. The wanted sideband is
    LO + fbb.
 
@@ -287,48 +290,56 @@ run at tt of the CI run of revision d452bda.
 
 The DAC and detector figures come from their block benches on the
 schematic, 16 mismatch samples at each corner, in the CI run of revision
-d452bda. The dac bench holds both outputs at the common-source plateau of
+301d799. The dac bench holds both outputs at the common-source plateau of
 its corner. The detector bench drives the top level's output network with
 two carriers 2 dB apart near -50 dBm and the quads' common-mode currents at
-8 and 16 GHz. Its noise is an estimate from ``.noise`` of the path, injected
-as seeded steps. The gate bias of the detector's pairs is set by two
-4/0.15 diodes in parallel, so that their threshold mismatch against the
-pairs is averaged.
+8 and 16 GHz, with the logic's two-clock strobes, and applies a next probe
+at -45 dBm from each latch edge, which would flip the second decision if
+hold A tracked it before the latch decided. Its noise is an estimate from
+``.noise`` of the path and of the detector's and comparator's own noise
+in the sampling state, injected as seeded steps. The gate bias of the
+detector's pairs is set by one 7/0.15 diode in the pairs' width bin.
 
 .. tables.py: detector
 .. tables.py: end
 
 Typical values in this table are the medians of the 16 samples at tt. The
-smallest held difference, 4.00 mV in sample 15 at ff_hot, meets the
-design target of 3 mV (three times the comparator's residual offset,
-design review, section 2). The held differences are smallest at the two hot corners, where
-the rfamp's gain is lowest (28.0 to 30.4 dB), with medians of 8.2 mV at
-ss_hot and 7.5 mV at ff_hot against 26.0 mV at tt. The plot below shows
-the DAC's transfer and DNL at tt.
+held differences are smallest at the two hot corners, where the rfamp's
+gain is lowest. The design target for the held difference is 3 mV (design
+review, section 2). The two-clock timing leaves the detector path an
+offset toward sample A, so the decision with sample B the larger keeps the
+smaller held difference, and that figure stands in ``signoff/pending``
+where it is under the target. The plot below shows the DAC's transfer and
+DNL at tt.
 
 .. figure:: dac_transfer.png
 
    DAC transfer and DNL of the 16 mismatch samples at tt (run folders
    ``dac/tt_sample_1`` to ``dac/tt_sample_16``), schematic, CI run of
-   revision d452bda (``doc/plots.py dac``). The dashed lines are the
+   revision 301d799 (``doc/plots.py dac``). The dashed lines are the
    specification's 0.5 LSB.
 
-The detector law below is the model bench's law run at tt, sample 1: the
-transistor detector's hold capacitor against the carrier at the output.
+The detector law below comes from the model bench's law run at tt,
+sample 1: hold A of the transistor detector at the end of each carrier
+level, and the law that the model fits to it over the probe range.
 
 .. figure:: detector_law.png
 
-   Detector law, transistor law run of the model bench at tt, sample 1
-   (run folder ``model/tt_sample_1``), schematic detector path, CI run of
-   revision d452bda (``doc/plots.py detector``).
+   Detector law, model bench at tt, sample 1 (run folder
+   ``model/tt_sample_1``), CI run of revision 301d799: hold A of the
+   schematic detector path at the end of each law level (filled markers)
+   and its settled value fitted to the record (open markers), with the
+   model's fitted law drawn over them (``doc/plots.py detector``).
 
 5.3 Supply current
 ------------------
 
-The supply currents below come from the idd bench, the tx bench and the
-detector bench in the CI run of revision d452bda. The idd bench averages
-the supply current over one whole decision cycle of 150 ns after 100 ns
-of start-up.
+The supply currents below come from the idd bench and the detector bench
+in the CI run of revision 301d799. The idd bench averages the supply
+current over one decision cycle of 150 ns after 100 ns of start-up, with
+the strobes of the three-clock logic. The two-clock logic strobes the
+comparator more often, and the idd bench's cycle stands in
+``signoff/pending`` until it follows.
 
 .. tables.py: supply
 .. tables.py: end
@@ -432,8 +443,12 @@ envelope model fitted at tt, sample 1, are shown below.
 
 .. figure:: cal_trajectory.png
 
-   Calibration trajectory, model with the logic at tt, sample 1 (run folder
-   ``model/tt_sample_1``), ``doc/plots.py trajectory``.
+   Calibration trajectory, gustiq_cal against the envelope model fitted at
+   tt, sample 1 (run folder ``model/tt_sample_1``), CI run of revision
+   301d799: the estimate of each axis, the codes on the DAC inputs with
+   probe A (e - 7) and probe B (e + 7) marked, latch and ``cal_done``,
+   against clocks of 50 ns from the first rising edge after reset release
+   (``doc/plots.py trajectory``).
 
 6.4 Logic implementation
 ------------------------
@@ -442,17 +457,14 @@ envelope model fitted at tt, sample 1, are shown below.
 sky130hd and timed at the slow and fast corners with a 5 % derate. The
 specification requires no routing violation and no negative setup or hold
 slack. The table gives the flow's figures and those of the logic bench,
-which runs the RTL of ``gustiq_cal`` against the envelope model, both from
-the CI run of revision d452bda.
+which runs the RTL of ``gustiq_cal`` against the envelope model.
 
 .. tables.py: logic
 .. tables.py: end
 
 The worst setup path at the slow corner runs from ``cmp`` through the
 next estimate to the probe codes. ``cmp`` is valid 10 ns after the rising
-edge that raises ``latch`` and is taken at the next rising edge. The
-standard-cell area counts tap cells, clock buffers and the resizer's
-buffers and leaves out the fill cells.
+edge that raises ``latch`` and is taken at the next rising edge.
 
 The logic bench covers interior, leakage, clamp, offset, stuck-comparator,
 reset and cap cases. Two cases with a comparator offset of -1 LSB, five
@@ -472,36 +484,41 @@ medians of the 40 instances at tt.
 .. tables.py: end
 
 The residual carrier of every model instance after trim is plotted below
-by corner against the specification's 40 dB. The worst, 45.7 dB, is
-ss_hot sample 31, and none of the 160 runs ended with cal_fail.
+by corner against the specification's 40 dB.
 
 .. figure:: residual_carrier.png
 
    Residual carrier after calibration, 40 mismatch instances at each
    corner (rows of ``values.csv`` in the spec folder), model, CI run of
-   revision d452bda (``doc/plots.py residual``).
+   revision 301d799 (``doc/plots.py residual``).
 
 The whole-circuit runs show the trim on transistors for one pair of
-offsets. With +7.3 mV on I and -22 mV on Q (about +6 and -18 LSB), the
-carrier after calibration was 47.1 to 51.8 dB below the sideband over the
-four corners in the CI run of revision d452bda (section 5.1). Because the
-search runs at idle and the residual counts in transmission, the carrier
-of an offset must not change by more than 0.5 LSB an axis between idle and
-full scale. The offset study
-on the extracted core (revision dff65aa) gave at most 0.26 LSB at tt and
-0.65 LSB on I at ss_cold, which is past that target and stands in the
-pending list.
+offsets, +7.3 mV on I and -22 mV on Q (about +6 and -18 LSB), with the
+carrier after calibration in section 5.1. Because the search runs at idle
+and the residual counts in transmission, the carrier of an offset must not
+change by more than 0.5 LSB an axis between idle and full scale (design
+review, section 2). The offset study on the extracted core (revision
+10bf87c, before the wire loads) gave at most 0.26 LSB at tt and 0.65 LSB on
+I at ss_cold, which is past that target and stands in the pending list.
+
+Calibration ends with ``cal_fail`` high when a code ends at the clamp or
+the search reaches 60 decisions. In ``make model-r5`` (ss_hot, the
+comparator threshold at the detector row's edge, +0.5 LSB of DNL at the
+MSB, 98 leakage cases, model on revision 301d799) every ``cal_fail`` came
+from the clamp and none from the cap, and ``cal_fail`` stayed low for
+leakage from -15.5 to +16.2 LSB on each axis. A system that sees
+``cal_fail`` high should treat the trim as incomplete: the leakage is then
+beyond the DAC's range, or the detector path does not decide, and the
+carrier may stay above its limit.
 
 8 Carrier before trim
 =====================
 
 The carrier before trim is the specification's stretch row. It is printed
 and gates nothing, and its limit is 30 dB below the wanted sideband with
-the DAC codes at zero and with mismatch. In the CI run of revision d452bda
-the tx bench on the extracted core gave 33.6 dB in the worst of 16 samples
-at tt (sample 8), with a median of 37.4 dB, so the row is met. Without
-mismatch the carrier was 63.8 to 66.2 dB down over the four corners, so
-the untrimmed carrier is set by mismatch. By the level plan (design
+the DAC codes at zero and with mismatch. Its figures are in section 5.1,
+with mismatch at tt and without it at the four corners, where the
+untrimmed carrier is far lower, so it is set by mismatch. By the level plan (design
 review, section 2), the trim covers leakage up to about 23 dB below
 the sideband (24 LSB against 1.2 mA of signal current).
 

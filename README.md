@@ -96,11 +96,11 @@ The sources are kept one block a file and one bench a file.
 | model/ | the Verilog-A envelope model, its parameter extraction, the R5 and quick cases and the committed nominal parameters |
 | flow/ | the OpenROAD flow configuration of gustiq_cal and its script |
 | layout/ | the klayout.db script of mixcore, its picture and the merge of the extraction's fingers |
-| benches/ | ngspice decks (tx, dac, detector, idd, top, core), the command benches (model, agree, logic) and the study decks, with the measurement scripts |
+| benches/ | the sign-off's ngspice decks (tx, dac, detector, idd, top, core) and command benches (model, agree, logic), with their measurement scripts |
 | signoff/ | the sign-off configurations (gustiq of kind models, mixcore of kind analog), the locked limits and the pending list |
-| studies/ | the configuration of the crossed corners, run outside CI |
+| studies/ | the study decks and their scripts, and the configuration of the crossed corners, all run outside CI |
 | tests/ | tests of the measurement code, the logic's reset test and the planted faults; cases/ |
-| doc/ | datasheet, its plot script and plots, design review table, crossed corners and design notes |
+| doc/ | datasheet, its table and plot scripts and plots, design review table with the design targets, crossed corners and design notes |
 
 ## 5 Verification
 
@@ -110,30 +110,39 @@ the mixer core and extracts it (`make extract`), runs `signoff run` on every
 configuration in `signoff/` and prints `signoff/pending`. The tests are the
 pytest suite of the measurement code (spectrum, DNL, offset change and
 optimum, sign flip, finger merge, model fits and agreement, logic case
-reader and judge, flow report reader, plots), Yosys's synthesis check of
-the logic and the logic bench.
+reader and judge, flow report reader, plots and results tables), Yosys's
+synthesis check of the logic and the logic bench.
 
 The model bench fits the envelope model of each corner and mismatch sample
-from three short transistor runs (the DAC's carrier vectors and the
-leakage at idle and at full scale with the LO switching, the detector law,
-and the comparator threshold under the logic's timing), then runs
-gustiq_cal against it through d_cosim. The agreement bench compares that
-model with the whole modulator on transistors, stepped over the I code at
-the returned Q code. The logic bench runs gustiq_cal around the model
-through 61 search cases (the optimum at and beyond the clamp on each
-axis and both, comparator offsets, `cmp` stuck at 0 and 1, resets during
-calibration, leakage at several angles) and the Icarus reset test. Two
-cases with a 1 LSB comparator offset (five times the 0.2 LSB of the error
-budget) fail and are listed misses in `tests/cases/logic_known_misses.txt`.
-The flow script runs the stock OpenROAD flow on sky130hd and times the
-routed logic at the slow and fast corners with a 5 % derate.
+from three short transistor runs: the DAC's carrier vectors, the baseband
+gains and the leakage at idle and at full scale with the LO switching, in
+which the quads' common mode at 8 and 16 GHz is measured as well; the
+detector law over the whole probe range and hold A's settling, with that
+common mode injected; and the comparator threshold under the logic's
+timing. It then runs gustiq_cal against the compiled model through
+d_cosim, drives one period of the full-scale tone into the model and takes
+the residual carrier and the offsets from the model's output. The
+agreement bench steps the compiled model and the whole modulator on
+transistors through the same I codes at the returned Q code. The logic
+bench runs gustiq_cal around the model through 61 search cases (the
+optimum at and beyond the clamp on each axis and both, comparator offsets,
+`cmp` stuck at 0 and 1, resets during calibration, leakage at several
+angles) and the Icarus reset test. Two cases with a 1 LSB comparator
+offset, five times the threshold share of the residual budget (design
+review, section 2), fail and are listed misses in
+`tests/cases/logic_known_misses.txt`. The flow script runs the stock
+OpenROAD flow on sky130hd and times the routed logic at the slow and fast
+corners with a 5 % derate.
 
-Four planted faults run after the main phase, each a patch in
+Five planted faults run after the main phase, each a patch in
 `tests/faults/` applied to a copy of the project. In the DAC, bit 3's
 cascode gate tied to the units' gate line must fail `dac_dnl`. In the top
 level, the I DAC's outputs swapped must fail `model_agreement`, since the
 closed loop still trims it on transistors while the model's block runs do
-not include the top level. In the logic, `cal_fail` no longer raised at the
+not include the top level. In the comparator, the StrongARM's input gates
+swapped must fail `residual_nominal`, the project's own row of the model
+bench at every corner without mismatch, since the fitted model then walks
+the codes to the clamp. In the logic, `cal_fail` no longer raised at the
 clamp must fail `logic_bench`. In the layout, the right pair of each quad
 drawn uncrossed must fail LVS.
 
@@ -184,8 +193,8 @@ extracted core with a carrier near its trimmed level (codes I -5, Q +16,
 61.61 dB with a 10 ps step.
 
 Studies and cases run outside CI (`make study-NAME CORNER=...` on the
-schematic, or on the merged extraction with `CORE=extracted`; `make
-model-r5`; `make flow`):
+merged extraction of the core, or on its schematic with `CORE=schematic`;
+`make model-r5`; `make flow`). Their decks and scripts are in `studies/`.
 
 | study | what it prints | figures |
 |---|---|---|
@@ -193,10 +202,15 @@ model-r5`; `make flow`):
 | offset | change of the carrier of the top bench's offsets from idle to full scale, on each axis, and the carrier's zero | at most 0.44 LSB on the schematic; 0.65 LSB on I at ss_cold on the extracted core, against the target of 0.5 |
 | sign | carrier of DAC code +0 against -0 on each axis | 0.007 LSB at tt and 0.006 LSB at ss_cold on the schematic, 0.003 LSB on the extracted core, against 0.25 |
 | reltol | carrier near its trimmed level at reltol 1e-3 and 1e-4 | above |
-| model-r5 | residual at ss_hot with the comparator threshold at the detector row's edge and +0.5 LSB of DNL at the MSB, 98 leakage cases | worst 40.38 dBc (model, revision 21e5c54), about 2 minutes |
-| model-quick | the model's calibration at every corner from `model/params` | 64.0 to 64.8 dBc at nominal leakage, about 3 s |
+| model-r5 | residual at ss_hot with the comparator threshold at the detector row's edge and +0.5 LSB of DNL at the MSB, 98 leakage cases, and what raised each `cal_fail` | worst 40.12 dBc, 40.35 dBc without `cal_fail`; 32 `cal_fail`, all at the clamp; `cal_fail` low from -15.5 to +16.2 LSB on both axes (model, revision 301d799), about 2 minutes |
+| model-quick | the model's calibration at every corner from `model/params` | about 64 dBc at nominal leakage, a few seconds |
 
 What was not run in CI: the studies above, the crossed corners
 (`doc/crossed_corners.rst`) and `make main`. The noise of the detector path
 is an estimate from `.noise` (network, rfamp and the mixcore at idle with
-the LO held) that the detector bench injects as seeded steps.
+the LO held, and the detector's and comparator's own noise in the sampling
+state) that the detector bench injects as seeded steps.
+
+## 6 License
+
+GUSTIQ is released under the Apache License 2.0, in [LICENSE](LICENSE).

@@ -69,7 +69,8 @@ project's working tree, one run a corner unless samples are given.
      - Open against the 20-minute target of section 2. The four ``top`` runs in
        the CI run of revision 21e5c54 took 1939 to 2180 s each (trtol 7
        and a 10 ps step, M8), inside their 90-minute limit, against 56 to
-       61 minutes in the CI run of revision 10bf87c.
+       61 minutes in the CI run of revision 10bf87c. Decisions now take
+       2 clocks while both axes run (X16).
    * - R4
      - The CI budget left out the fault phase and underpriced the model runs.
      - blocker
@@ -474,6 +475,259 @@ runs named in its row.
        cause was not found.
      - ``model`` at every corner with 40 samples.
      - Fixed. All 160 model runs of the CI run of revision 7271b5b gave values, worst residual 45.7 dB.
+
+The review of the finished specification gave the next table, and the
+review of the planned next steps (two-clock decisions, the model with
+gain, the gain steps) the one after it. Rows X10, X11 and Y3 to Y5 belong
+to the gain steps and stay open until those are built.
+
+.. list-table:: Findings of the review of the finished specification
+   :header-rows: 1
+   :widths: 5 28 8 25 17 17
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+     - status
+   * - X1
+     - The agreement row compared the transistors with a Python copy of the
+       model's equations, so two I-axis bit vectors swapped in the
+       Verilog-A model left the agreement error unchanged.
+     - major
+     - The agreement bench steps the compiled model in ngspice through the
+       same codes with the same drive and compares its carrier node.
+     - ``agree`` at every corner; a test with two bit vectors swapped in a
+       model card against a committed transistor sweep.
+     - Built. The agreement bench runs the compiled model through the
+       transistor sweep's codes (``benches/model_sweep.sp``). Against the
+       committed tt sweep the model card gives 0.424 dB, and 10.5 dB with
+       I bits 3 and 4 swapped (``tests/test_agree.py``). The agree fault
+       read 24.6 dB at tt on a copy. The CI figures are in the README.
+   * - X2
+     - The Verilog-A model had no gain: its sideband and gain parameters
+       were never used, and the residual's sideband was a Python figure.
+     - major
+     - Baseband inputs with the fitted complex gains, so that the
+       sideband, image and full-scale carrier are model nodes.
+     - ``model`` at every corner; a test that halves a gain and sees the
+       residual move by 6 dB.
+     - Built. Differential I and Q inputs with small-signal and full-scale
+       complex gains; the residual and both offsets come from the compiled
+       model's output over one period of a full-scale SSB tone. Doubling
+       the gains moves the residual by 6.02 dB (``tests/test_model.py``).
+   * - X3
+     - The law run took the quads' common mode from a comment table that
+       predated the final transconductor, and the law fitted from -54 to
+       -46 dBm turned over or fell below vss inside the probe range.
+     - major
+     - Common mode measured in the model's own RF run; the law fitted over
+       the whole probe range with a monotonic form and an error where it
+       is not.
+     - ``model`` at every corner; tests of the law's range check.
+     - Built. The common mode comes from the phasors of the quads' output
+       currents in the same sample's RF run; the law is fitted from -54 to
+       -26 dBm with a monotonic, bounded form and raises ExtractError on a
+       turn-over, on leaving the rails or on a poor fit. A settled level
+       up to 0.1 V under vss is taken at vss (note on the detector law).
+       The detector bench's common-mode table comes from
+       ``make study-cm-drain`` on the extracted core at revision a8812da.
+   * - X4
+     - No planted circuit fault moved a figure of the model.
+     - major
+     - A slip inside a block that the model's block runs simulate, aimed at
+       a nominal model row at every corner.
+     - The new fault caught by ``residual_nominal``.
+     - Built. Row ``residual_nominal`` and the fault
+       ``comparator_latch_inputs_swapped`` (the StrongARM's input gates
+       swapped): 18.8 dB at tt and 18.7 dB at ss_cold on a copy, against
+       64.4 dB without it (model bench, schematic blocks with the extracted
+       core). Whether the sign-off caught it stands in the README.
+   * - X5
+     - The datasheet's detector law was the fitted polynomial, labelled as
+       measured.
+     - minor
+     - Measured hold voltages with the fit drawn over them, each labelled.
+     - Reading the plot.
+     - Built. ``doc/plots.py detector`` draws hold A at the end of each law
+       level (measured, transistors), its settled value fitted to the
+       record, and the model's fitted law.
+   * - X6
+     - Calibration failures at the range edge were not examined.
+     - minor
+     - ``make model-r5`` prints the counts raised by the clamp and by the
+       decision cap; the datasheet states the range over which
+       ``cal_fail`` stays low.
+     - ``make model-r5``.
+     - Built. ``make model-r5`` on revision 301d799 (two-clock logic):
+       32 of 98 cases ended with ``cal_fail``, all raised by the clamp and
+       none by the decision cap; ``cal_fail`` stayed low for leakage from
+       -15.5 to +16.2 LSB on both axes; worst residual 40.12 dB, 40.35 dB
+       without ``cal_fail`` (model).
+   * - X7
+     - The detector's bias diodes lay in another width bin than the pair
+       they set, and no bench printed the detector's levels.
+     - major
+     - Diode in the pair's bin or a recorded reason; the detector bench
+       prints det's quiet level, the pre-amplifier's input margin and the
+       cascode's margin (target 50 mV, section 2).
+     - ``detector`` at every corner, 16 samples.
+     - Diode in the pairs' bin (one 7 um device, bias resistor 70 um);
+       the detector bench prints the three levels. The 50 mV targets are
+       missed: the pre-amplifier margin is negative in samples at ss_cold
+       and ss_hot and the cascode leaves saturation in one ff_hot sample
+       (note on the detector levels). Stands in ``signoff/pending``.
+   * - X8
+     - ``caldac``, ``bias`` and the top level had no estimated wire loads,
+       where the carrier is most sensitive.
+     - major
+     - Wire loads from the drawn core's extraction, the DAC outputs as
+       matched pairs with a stated imbalance; studies on the extracted
+       core by default.
+     - ``top``, ``tx``, ``agree``.
+     - Built. Wire loads of 0.35 fF/um from the core's extraction on the
+       DAC outputs and gate lines, the bias lines, the common sources and
+       the detector tap; the DAC outputs of a channel are a matched pair
+       and the estimate assumes no imbalance. Studies default to the
+       extracted core. tx at tt without mismatch: carrier 69.10 dB with
+       the loads against 64.28 dB without (extracted core).
+   * - X9
+     - The detector bench left out the detector's and comparator's own
+       noise.
+     - major
+     - Their noise from ``.noise`` added to the injected noise, as an
+       estimate.
+     - ``detector`` margins.
+     - Built in part. The detector's and comparator's own noise from
+       ``.noise`` in the sampling state is injected, as an estimate
+       (detector 394 to 627 uV rms, comparator 328 to 1010 uV rms over the
+       corners). The rfamp's baseband noise on the floating square-law
+       gates, 2.6 to 4.4 mV rms on the held difference by ``.noise``, is
+       printed and not injected; it stands in ``signoff/pending``.
+   * - X10
+     - Every bench has an ideal supply; the IP states no supply impedance
+       or decoupling.
+     - major
+     - Supply impedance and decoupling stated in the datasheet, with a
+       whole-circuit run through them.
+     - A make target of that run.
+     - Open, with the gain steps.
+   * - X11
+     - The trim was shown only at the temperature where it was made.
+     - major
+     - A DAC unit current that tracks the transconductor's gain, or a drift
+       row; the iref that the IP expects stated.
+     - A drift row at 22 LSB an axis.
+     - Open, with the gain steps.
+   * - X12
+     - Hand-copied figures disagreed between documents.
+     - minor
+     - README and datasheet results generated from the sign-off's
+       values by ``doc/tables.py``.
+     - Reading; the tests of ``doc/tables.py``.
+     - Built. ``doc/tables.py`` writes the README's results and codes
+       tables and the datasheet's characteristics tables from the
+       sign-off's spec folder, with tests.
+   * - X13
+     - Design targets were cited from a document outside the project.
+     - minor
+     - A table of design targets with reasons in section 2.
+     - Reading.
+     - Built. Section 2 states every design target once with its
+       reason.
+   * - X14
+     - The datasheet lacked what an integrator needs (iref, LO drive,
+       input impedances, conversion gain, noise, power-up timing, drift,
+       area).
+     - minor
+     - Sections added as the parts exist; gain control with the gain steps.
+     - Reading.
+     - Open, with the gain steps. The calibration sequence of section 6 of
+       the datasheet follows the two-clock logic.
+   * - X15
+     - The calibration-trajectory plot hid the estimate.
+     - minor
+     - Estimate, probes and ``cal_done`` against 50 ns clocks.
+     - Reading.
+     - Built. ``doc/plots.py trajectory`` shows each axis's estimate, the
+       codes with probe A and probe B marked, latch and ``cal_done``
+       against clocks of 50 ns.
+   * - X16
+     - CI had no margin on the slower machine of the project (114 minutes
+       against the limit of 120).
+     - blocker
+     - Two-clock decisions and a stop after one reversal at 1 LSB, the
+       sample benches cut, a main phase at most 0.75 of revision
+       bd188e3's, CI within 45 or 90 minutes by machine speed.
+     - Clean-clone CI with its wall time and total CPU in the README.
+     - Built in part. With two-clock decisions the whole circuit
+       calibrated in at most 46 clocks at every corner in the CI run of
+       revision 301d799 (README, section 1), against 56 to 59 before. A
+       whole-circuit run costs the same CPU a simulated ns as on revision
+       bd188e3 (200 ns slice at tt, ratio 1.002, note on the whole-circuit
+       run time). The detector bench costs 0.83 of revision bd188e3's CPU
+       a run and the model bench 1.02, side by side. @CITIME@
+
+.. list-table:: Findings of the review of the next steps
+   :header-rows: 1
+   :widths: 5 28 8 25 17 17
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+     - status
+   * - Y1
+     - With two-clock decisions the next probe A would overwrite hold A
+       before the latch decided, since hold A feeds the pre-amplifier's
+       first gate until latch falls.
+     - blocker
+     - The latch fires in the first half of the clock after probe B and
+       samp_a rises only at that clock's falling edge, after the latch
+       has fallen; az takes the first half of probe B. The model's hold
+       time constant is fitted.
+     - ``detector`` with an adversarial next probe; hold settling at
+       ss_cold; logic bench; ``top`` at every corner.
+     - Built with hold A sampling in the second half of its clock. The
+       detector bench takes the next probe at -45 dBm from the latch edge.
+       Hold A covers 95.0 % of a step in its 25 ns at ss_cold with 0.35 pF
+       holds and 4.5 um gates (``make study-detector-settle``, schematic).
+       The model fits its hold settling (7.5 ns loaded at tt, 10.5 ns at
+       ss_cold). The timing leaves an offset toward sample A of about
+       15 mV at ss_hot, which stands in ``signoff/pending``.
+   * - Y2
+     - Two-clock decisions alone do not reach 42 clocks, since decisions
+       on one axis wait for cmp.
+     - major
+     - At most 46 clocks at every corner, with a stop after one reversal
+       at 1 LSB.
+     - ``top`` at every corner; the model's settle figure.
+     - Met in the CI run of revision 301d799 (README, section 1). A run
+       at ss_cold with the earlier detector (0.5 pF holds) took 50 clocks
+       after two decisions on pairs 0.5 dB apart went against hold A's
+       residue (note on the calibration at ss_cold).
+   * - Y3
+     - Nothing holds full gain during calibration.
+     - major
+     - Full gain forced while ``cal_done`` is low.
+     - Logic bench case with gain 3 at reset.
+     - Open, with the gain steps.
+   * - Y4
+     - The DAC steps by exactly 2 and the transconductor does not.
+     - major
+     - Whole pair units switched, the DAC scaled alike, the DAC's carrier
+       made to follow the transconductor's Gm.
+     - Step, carrier-at-step and drift rows.
+     - Open, with the gain steps.
+   * - Y5
+     - Step segments would push the whole-circuit run past its cap.
+     - major
+     - The carrier at each step from one command bench with the model's
+       codes.
+     - CI wall time.
+     - Open, with the gain steps.
 
 2 Design targets
 ================

@@ -51,7 +51,11 @@ LAW_PLAN      = ((1, "start", 30e-9), (0, "track", 10e-9), (1, "track", 10e-9), 
                  (3, "track", 20e-9), (4, "track", 16e-9), (1, "window", 25e-9), (2, "window", 25e-9))
 LAW_RANGE_DBM = (-52.0, -26.0)
 LAW_REFRESH_S = 20e-9
-LAW_LOADED    = np.geomspace(1e-9, 40e-9, 12)
+# In ff_hot sample 18 of the CI run of revision 301d799 the loaded
+# detector's time constant came out at the grid's fast end of 1 ns, so
+# the grid reaches four of its steps further down.
+LAW_LOADED    = np.concatenate([np.geomspace(1e-9, 40e-9, 12)[0] * (40.0 ** (1 / 11)) ** np.arange(-4, 0),
+                                np.geomspace(1e-9, 40e-9, 12)])
 LAW_HOLD_TAUS = np.geomspace(0.02e-9, 20e-9, 10)
 LAW_RATIOS    = np.geomspace(0.3, 300.0, 10)
 LAW_KNEES     = np.geomspace(1e-6, 1.0, 61)

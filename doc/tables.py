@@ -63,11 +63,15 @@ def read_rows(config):
         for include in [includes] if isinstance(includes, str) else includes:
             visit(include)
         rows.extend(data.get("spec", []))
+        corner_tables.extend(data.get("corner", []))
 
+    corner_tables = []
     visit(config)
+    corners = [corner["name"] for corner in corner_tables]
     for row in rows:
         if "name" not in row or "figure" not in row:
             raise TableError(f"{config}: a spec row lacks its name or figure")
+        row["expected"] = max(row.get("samples", 1), 1) * len(row.get("corners", corners))
     return rows
 
 
@@ -233,6 +237,8 @@ def results_table(configs, values, run):
                 where, value = worst(places, row)
                 figure = f"{number(value)}{unit}"
                 status = "met" if all(meets(value, row) for value in places.values()) else "missed"
+                if len(places) < row["expected"]:
+                    status = f"not judged, {len(places)} of {row['expected']} values"
             else:
                 figure = f"{number(min(places.values()))} to {number(max(places.values()))}{unit}"
                 where = "range"

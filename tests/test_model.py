@@ -188,6 +188,28 @@ def test_hold_dynamics_recover_time_constants_and_levels():
     assert fit["settled"][:5] == pytest.approx(extract.law_value(LAW, POWERS), abs=5e-3)
 
 
+def test_hold_fit_reaches_a_fast_loaded_detector():
+    # loaded time constant 0.1 ns * (1 + 6) = 0.7 ns, under the first
+    # grid's fast end of 1 ns
+    sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+    import model as bench
+    levels, tracking, volts = hold_record(0.1e-9, 0.15e-9, 6.0)
+    with pytest.raises(ExtractError, match="edge of the search"):
+        extract.fit_hold_dynamics(0.5e-9, levels, tracking, volts, np.geomspace(1e-9, 40e-9, 12),
+                                  bench.LAW_HOLD_TAUS, bench.LAW_RATIOS)
+    fit = extract.fit_hold_dynamics(0.5e-9, levels, tracking, volts, bench.LAW_LOADED,
+                                    bench.LAW_HOLD_TAUS, bench.LAW_RATIOS)
+    assert fit["misfit"] < 1e-3
+    # the three constants trade against each other; what hold A keeps of a
+    # step at the end of its 25 ns window is what the model needs
+    drive = np.ones((50, 1))
+    true = extract.hold_responses(drive, [True] * 50, 0.5e-9, 0.1e-9, 0.15e-9, 6.0)[:, 0]
+    found = extract.hold_responses(drive, [True] * 50, 0.5e-9, fit["det_tau"], fit["hold_tau"],
+                                   fit["hold_ratio"])[:, 0]
+    assert abs(found[-1] - true[-1]) < 0.01
+    assert fit["settled"][:5] == pytest.approx(extract.law_value(LAW, POWERS), abs=5e-3)
+
+
 def test_hold_settles_slowly_when_the_hold_loads_the_detector():
     # 25 ns window from rest: a heavily loaded detector leaves a visible
     # residue, a light load does not

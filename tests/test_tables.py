@@ -154,3 +154,19 @@ def test_codes_without_a_corner_fail():
     del values["function"]["ss_cold"]
     with pytest.raises(tables.TableError, match="ss_cold"):
         tables.codes_table(values, SPEC, "CI run of revision 0000000", markdown=False)
+
+
+def test_row_with_missing_values_is_not_judged(tmp_path, monkeypatch):
+    config = tmp_path / "signoff"
+    config.mkdir()
+    (config / "check.toml").write_text(
+        '[[corner]]\nname = "tt"\n[[corner]]\nname = "ss_hot"\n'
+        '[[spec]]\nname = "sideband_suppression"\nfigure = "tx.image_dbc"\nmin = 30\nsamples = 4\n'
+        'corners = ["tt"]\n'
+        '[[spec]]\nname = "sideband"\nfigure = "tx.sideband_dbm"\nmin = -22\nunit = "dBm"\n')
+    monkeypatch.setattr(tables, "ROOT", str(tmp_path))
+    values = tables.read_values(os.path.join(SPEC, "values.csv"))
+    lines = tables.results_table(["signoff/check.toml"], values, "CI run of revision 0000000")
+    text = "\n".join(lines)
+    assert "| not judged, 3 of 4 values |" in text
+    assert "sideband (tx.sideband_dbm) | at least -22 dBm | -18.24 dBm | ss_hot | extracted core | met |" in text

@@ -543,7 +543,7 @@ to the gain steps and stay open until those are built.
        ``comparator_latch_inputs_swapped`` (the StrongARM's input gates
        swapped): 18.8 dB at tt and 18.7 dB at ss_cold on a copy, against
        64.4 dB without it (model bench, schematic blocks with the extracted
-       core). Whether the sign-off caught it stands in the README.
+       core). Caught by the sign-off in the CI run of revision 301d799.
    * - X5
      - The datasheet's detector law was the fitted polynomial, labelled as
        measured.
@@ -667,7 +667,9 @@ to the gain steps and stay open until those are built.
        whole-circuit run costs the same CPU a simulated ns as on revision
        bd188e3 (200 ns slice at tt, ratio 1.002, note on the whole-circuit
        run time). The detector bench costs 0.83 of revision bd188e3's CPU
-       a run and the model bench 1.02, side by side. @CITIME@
+       a run and the model bench 1.02, side by side. The main phase took 4819 s, 0.84 of
+       revision bd188e3's on a machine of the same speed, and the whole CI
+       92 minutes against 90; both stand in ``signoff/pending``.
 
 .. list-table:: Findings of the review of the next steps
    :header-rows: 1

@@ -71,7 +71,9 @@ def read_rows(config):
     for row in rows:
         if "name" not in row or "figure" not in row:
             raise TableError(f"{config}: a spec row lacks its name or figure")
-        row["expected"] = max(row.get("samples", 1), 1) * len(row.get("corners", corners))
+        # samples with no corners run at tt only
+        default = ["tt"] if row.get("samples") else corners
+        row["expected"] = max(row.get("samples", 1), 1) * len(row.get("corners", default))
     return rows
 
 
@@ -123,7 +125,7 @@ def read_printed(spec, bench, figure):
     found = {}
     for name in sorted(os.listdir(folder)):
         run = os.path.join(folder, name)
-        logs = [os.path.join(run, log) for log in ("run.log", "command.log")
+        logs = [os.path.join(run, log) for log in ("run.log", "post.log", "command.log")
                 if os.path.isfile(os.path.join(run, log))]
         if not os.path.isdir(run) or not logs:
             continue
@@ -225,14 +227,16 @@ def results_table(configs, values, run):
              "|---|---|---|---|---|---|"]
     for config in configs:
         for row in read_rows(config):
-            places = values.get(row["name"])
-            if not places:
-                raise TableError(f"row {row['name']} has no figure in values.csv")
+            places = values.get(row["name"], {})
             bench = row["figure"].split(".")[0]
             view = VIEWS.get(bench)
             if view is None:
                 raise TableError(f"no view is known for bench {bench}")
             unit = f" {row['unit']}" if row.get("unit") else ""
+            if not places:
+                lines.append(f"| {row['name']} ({row['figure']}) | {limit_text(row)} | no value | - | "
+                             f"{view} | not judged, 0 of {row['expected']} values |")
+                continue
             if "min" in row or "max" in row:
                 where, value = worst(places, row)
                 figure = f"{number(value)}{unit}"
@@ -294,9 +298,9 @@ DATASHEET = {
          "four corners", "row:function", "corners", "dB", "at least 40", "extracted"),
         ("calibration time", "whole circuit, clocks from reset release to cal_done, four corners",
          "top.settle_clocks", "corners", "clocks", "", "extracted"),
-        ("residual carrier after calibration", "40 mismatch instances a corner", "row:residual_carrier",
+        ("residual carrier after calibration", "40 mismatch instances a corner", "model.residual_dbc",
          "samples", "dB", "at least 40", "model"),
-        ("calibration time", "model with the logic, 40 mismatch instances a corner", "row:settle",
+        ("calibration time", "model with the logic, 40 mismatch instances a corner", "model.settle_clocks",
          "samples", "clocks", "at most 512", "model"),
         ("model against transistors", "carrier over I code at the returned Q code, where 6 dB or more "
          "above its minimum, four corners", "row:model_agreement", "corners", "dB", "at most 1.5",
@@ -314,9 +318,9 @@ DATASHEET = {
         ("rfamp gain at 2 GHz", "16 samples a corner", "detector.gain_db", "samples", "dB", "", "schematic"),
     ],
     "offsets": [
-        ("offset before trim", "40 mismatch instances a corner", "row:offset_before_trim", "samples", "mV",
+        ("offset before trim", "40 mismatch instances a corner", "model.offset_before_mv", "samples", "mV",
          "stated", "model"),
-        ("offset after trim", "40 mismatch instances a corner", "row:offset_after_trim", "samples", "mV",
+        ("offset after trim", "40 mismatch instances a corner", "model.offset_after_mv", "samples", "mV",
          "stated", "model"),
     ],
     "logic": [
@@ -377,7 +381,10 @@ def datasheet_table(name, values, spec, run):
     for index, cell in enumerate(header):
         lines.append(f"   {'* -' if index == 0 else '  -'} {cell}")
     for parameter, conditions, source, selection, unit, specification, view in DATASHEET[name]:
-        low, typical, high = summary(source_places(source, selection, values, spec))
+        places = source_places(source, selection, values, spec)
+        low, typical, high = summary(places)
+        if selection == "samples":
+            conditions = f"{conditions}, {len(places)} values"
         cells = (parameter, conditions, number(low), number(typical), number(high), unit,
                  specification, f"{view}, {run}")
         for index, cell in enumerate(cells):

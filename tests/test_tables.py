@@ -170,3 +170,15 @@ def test_row_with_missing_values_is_not_judged(tmp_path, monkeypatch):
     text = "\n".join(lines)
     assert "| not judged, 3 of 4 values |" in text
     assert "sideband (tx.sideband_dbm) | at least -22 dBm | -18.24 dBm | ss_hot | extracted core | met |" in text
+
+
+def test_row_without_values_is_listed_as_not_judged(tmp_path, monkeypatch):
+    config = tmp_path / "signoff"
+    config.mkdir()
+    (config / "check.toml").write_text(
+        '[[corner]]\nname = "tt"\n'
+        '[[spec]]\nname = "residual_carrier"\nfigure = "model.residual_dbc"\nmin = 40\nsamples = 40\n')
+    monkeypatch.setattr(tables, "ROOT", str(tmp_path))
+    values = tables.read_values(os.path.join(SPEC, "values.csv"))
+    lines = tables.results_table(["signoff/check.toml"], values, "CI run of revision 0000000")
+    assert lines[-1].endswith("| no value | - | model | not judged, 0 of 40 values |")

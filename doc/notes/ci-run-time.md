@@ -71,3 +71,45 @@ more CPU under the full load of 8 runs than in the lighter trials:
 detector 5910 CPU seconds (against 6134 before), model 5405 (5058), top
 8556 (8366), tx 1394 (2006), agree 554 (917), idd 180 (225). The
 agreement fault took 304 s. The README's table gives each bench.
+
+## Two-clock decisions
+
+A clean-clone CI run of revision bd188e3 on the review's machine took
+114 minutes, against CI's limit of 120, so the sign-off's main phase was
+to come to 0.75 of that revision's on the same machine. A side-by-side run
+of revision bd188e3's CI on this project's 8-core machine was started and
+stopped after 40 minutes, because other simulations shared the machine
+and its figures would not have been those of a quiet machine.
+
+The clean-clone CI run of revision 301d799 (empty HOME, a copy of the
+shared folder beside the clone, nothing else running) placed its machine
+with the slower of the two: its tx runs took up to 177 s. Its main phase
+took 4819 s, 0.84 of the 5724 s of revision bd188e3 on the review's
+machine, against the target of 0.75. The four faults of gustiq took 505 s
+after it and the rest (setup, tests, extraction, mixcore sign-off) 197 s,
+so the whole run took 5521 s (92 minutes) and 37918 s of CPU, over the
+90-minute budget for this machine.
+
+| bench | CPU s, revision 301d799 | CPU s, revision d452bda on the faster machine | ratio |
+|---|---|---|---|
+| top | 12822 | 8556 | 1.50 |
+| model | 10235 (164 runs) | 5405 (160 runs) | 1.89 |
+| detector | 8216 | 5910 | 1.39 |
+| tx | 2886 | 1394 | 2.07 |
+| agree | 1060 | 554 | 1.91 |
+
+The tx bench is the same deck in both runs, with the wire loads added in
+revision 301d799 (8 % more CPU at tt, side by side), so this machine ran
+about 1.9 times as long as the faster one. Against that factor the
+whole-circuit runs cost 0.79 (42 to 43 clocks of calibration against 56 to
+59) and the detector bench 0.73, while the model and agreement benches cost
+the same. The model bench is now the largest cost after the whole-circuit
+runs.
+
+In that run the model bench stopped in ff_hot sample 18: the fit of the
+hold's settling found its best loaded time constant at 1 ns, the fast end
+of its grid. The grid now reaches four steps further down. Refitted from
+that run's own law records, the 160 samples and four nominal runs kept
+their fitted constants except ff_hot samples 10 and 18, and the model
+bench rerun on those two gave 48.80 and 47.59 dB of residual (48.80
+against 49.06 dB in the run).

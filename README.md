@@ -251,7 +251,7 @@ merged extraction of the core, or on its schematic with `CORE=schematic`;
 | study | what it prints | figures |
 |---|---|---|
 | headroom | plateau of the common sources, tail current, smallest tail margin over a full-scale cycle | tail margin 124, 75, 62 and 193 mV at tt, ss_cold, ss_hot and ff_hot; 1.196 mA a tail at tt (schematic) |
-| offset | change of the carrier of the top bench's offsets from idle to full scale, on each axis, and the carrier's zero | at most 0.44 LSB on the schematic; 0.65 LSB on I at ss_cold on the extracted core, against the target of 0.5 |
+| offset | change of the carrier of the top bench's offsets from idle to full scale, on each axis, and the carrier's zero | at most 0.44 LSB on the schematic; 0.65 LSB on I at ss_cold on the extracted core, against the target of 0.5 (revision 10bf87c, before the wire loads) |
 | sign | carrier of DAC code +0 against -0 on each axis | 0.007 LSB at tt and 0.006 LSB at ss_cold on the schematic, 0.003 LSB on the extracted core, against 0.25 |
 | reltol | carrier near its trimmed level at reltol 1e-3 and 1e-4 | above |
 | model-r5 | residual at ss_hot with the comparator threshold at the detector row's edge and +0.5 LSB of DNL at the MSB, 98 leakage cases, and what raised each `cal_fail` | worst 40.12 dBc, 40.35 dBc without `cal_fail`; 32 `cal_fail`, all at the clamp; `cal_fail` low from -15.5 to +16.2 LSB on both axes (model, revision 301d799), about 2 minutes |

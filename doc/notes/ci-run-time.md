@@ -110,6 +110,9 @@ In that run the model bench stopped in ff_hot sample 18: the fit of the
 hold's settling found its best loaded time constant at 1 ns, the fast end
 of its grid. The grid now reaches four steps further down. Refitted from
 that run's own law records, the 160 samples and four nominal runs kept
-their fitted constants except ff_hot samples 10 and 18, and the model
-bench rerun on those two gave 48.80 and 47.59 dB of residual (48.80
-against 49.06 dB in the run).
+their fitted constants except ff_hot samples 10 and 18. The model bench at
+ff_hot with all 40 samples, rerun with the wider grid
+(`signoff sim signoff/gustiq.toml model --corner ff_hot`, revision
+9d3416e), gave a value in every sample: residual 48.14 to 71.68 dB, settle
+32 to 45 clocks, samples 1 to 3 the same as in the CI run, sample 10
+49.06 dB as in the run and sample 18 50.85 dB.

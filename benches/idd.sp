@@ -74,10 +74,12 @@ Rcq3   cq3 high 1k
 Rcq4   cq4 high 1k
 Rcq5   cq5 low  1k
 Rden   det_en high 1k
-Vsa    xsa  0 pulse(0 {vdd} 0n   100p 100p 49.9n 150n)
-Vsb    xsb  0 pulse(0 {vdd} 50n  100p 100p 49.9n 150n)
-Vaz    xaz  0 pulse(0 {vdd} 50n  100p 100p 49.9n 150n)
-Vlat   xlat 0 pulse(0 {vdd} 125n 100p 100p 24.9n 150n)
+* two-clock decisions: latch in the first half of probe A, samp_a in its
+* second half, samp_b over probe B with az in its first half
+Vsa    xsa  0 pulse(0 {vdd} 25n  100p 100p 24.9n 100n)
+Vsb    xsb  0 pulse(0 {vdd} 50n  100p 100p 49.9n 100n)
+Vaz    xaz  0 pulse(0 {vdd} 50n  100p 100p 24.9n 100n)
+Vlat   xlat 0 pulse(0 {vdd} 0n   100p 100p 24.9n 100n)
 Rsa    xsa  samp_a 1k
 Rsb    xsb  samp_b 1k
 Raz    xaz  az     1k
@@ -86,10 +88,10 @@ Rlat   xlat latch  1k
 .control
 save i(vdd)
 
-* start-up, then one whole decision cycle of 150 ns. The mean over a
-* cycle from 100 ns was within 0.01 mA of the one from 200 ns (tt, the
-* run's deck of the CI run of revision 7271b5b, saved from 0).
-tran 10p 250n 100n 10p
+* start-up, then one whole decision cycle of 100 ns. With the three-clock
+* cycle the mean over a cycle from 100 ns was within 0.01 mA of the one
+* from 200 ns (tt, the run's deck of the CI run of revision 7271b5b).
+tran 10p 200n 100n 10p
 meas tran supply_a avg i(vdd)
 let supply = -1000 * supply_a
 echo "supply_ma = $&supply"

@@ -496,10 +496,11 @@ level, and the law that the model fits to it over the probe range.
 
 The supply currents below come from the idd bench and the detector bench
 in the CI run of revision 301d799. The idd bench averages the supply
-current over one decision cycle of 150 ns after 100 ns of start-up, with
-the strobes of the three-clock logic. The two-clock logic strobes the
-comparator more often, and the idd bench's cycle stands in
-``signoff/pending`` until it follows.
+current over one decision cycle after 100 ns of start-up. In that run it
+still drove the 150 ns cycle of the three-clock logic. Driven with the
+100 ns cycle of the two-clock logic it gave 8.838 mA at tt against
+8.839 mA (``signoff sim signoff/gustiq.toml idd --corner tt`` after the
+CI run, extracted core), and the bench now drives that cycle.
 
 .. tables.py: supply
 

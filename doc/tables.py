@@ -14,6 +14,8 @@ import tomllib
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
+sys.path.insert(0, HERE)
+import plots  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 WHERE = re.compile(r"^(\w+?)(?: sample (\d+))?$")
@@ -110,12 +112,6 @@ def finite(text, where):
     return value
 
 
-def folder_place(name):
-    """Place of a run folder such as tt or tt_sample_3, as values.csv writes it."""
-    match = re.match(r"^(\w+?)_sample_(\d+)$", name)
-    return f"{match.group(1)} sample {match.group(2)}" if match else name
-
-
 def read_printed(spec, bench, figure):
     """{where: value} of one printed figure over a bench's run folders.
     A figure printed twice in one run must print the same value."""
@@ -139,7 +135,7 @@ def read_printed(spec, bench, figure):
         if len(printed) > 1:
             raise TableError(f"{run}: {figure} printed with different values")
         if printed:
-            found[folder_place(name)] = printed.pop()
+            found[plots.place(name)] = printed.pop()
     if not found:
         raise TableError(f"{bench}.{figure} is printed by no run in {folder}")
     return found

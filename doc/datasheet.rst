@@ -392,8 +392,12 @@ two carriers 2 dB apart near -50 dBm and the quads' common-mode currents at
 8 and 16 GHz, with the logic's two-clock strobes, and applies a next probe
 at -45 dBm from each latch edge, which would flip the second decision if
 hold A tracked it before the latch decided. Its noise is an estimate from
-``.noise`` of the path and of the detector's and comparator's own noise
-in the sampling state, injected as seeded steps. The gate bias of the
+``.noise`` of the tap noise near 2 GHz and of the detector's and
+comparator's own noise in the sampling state, injected as seeded steps.
+The amplifier's baseband noise on the floating square-law gates, 2.6 to
+4.4 mV rms on the held difference (an estimate), is not injected. At
+ff_hot it is comparable with the smallest held difference, so the
+decisions there are not shown correct under it. The gate bias of the
 detector's pairs is set by one 7/0.15 diode in the pairs' width bin.
 
 .. tables.py: detector

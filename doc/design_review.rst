@@ -478,8 +478,9 @@ runs named in its row.
 
 The review of the finished specification gave the next table, and the
 review of the planned next steps (two-clock decisions, the model with
-gain, the gain steps) the one after it. Rows X10, X11 and Y3 to Y5 belong
-to the gain steps and stay open until those are built.
+gain, the gain steps) the one after it; its row Y6 comes from a later
+reading of the datasheet and README. Rows X10, X11 and Y3 to Y5 belong to
+the gain steps and stay open until those are built.
 
 .. list-table:: Findings of the review of the finished specification
    :header-rows: 1
@@ -730,6 +731,13 @@ to the gain steps and stay open until those are built.
        codes.
      - CI wall time.
      - Open, with the gain steps.
+   * - Y6
+     - The datasheet and README said the detector bench injects the path's
+       whole noise.
+     - minor
+     - Both state which noise is injected and which is not.
+     - None; documents only.
+     - Done; the rfamp's baseband noise stays in ``signoff/pending``.
 
 2 Design targets
 ================

@@ -261,7 +261,13 @@ What was not run in CI: the studies above, the crossed corners
 (`doc/crossed_corners.rst`) and `make main`. The noise of the detector path
 is an estimate from `.noise` (network, rfamp and the mixcore at idle with
 the LO held, and the detector's and comparator's own noise in the sampling
-state) that the detector bench injects as seeded steps.
+state) that the detector bench injects as seeded steps, except the
+amplifier's baseband noise on the floating square-law gates, which the
+bench prints and does not inject (pending row detector_rfamp_noise). That
+noise is 2.6 to 4.4 mV rms on the held difference (an estimate from the
+detector bench's `.noise` run, schematic), and at ff_hot it is comparable
+with the smallest held difference of the detector bench, 0.98 mV
+(schematic, CI run of revision 301d799).
 
 ## 6 License
 
